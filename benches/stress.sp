@@ -1,0 +1,10 @@
+* ostmix stress: collector-emitter voltage of every npn, IF -20 dBm, LO 0 dBm
+.include harness.sp
+.include stress_probes.inc
+.option method=gear reltol=1e-4
+.param pif_dbm=-20
+
+.control
+tran 0.5p 8n 0 0.5p
+write stress.raw
+.endc

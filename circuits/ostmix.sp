@@ -1,0 +1,18 @@
+* ostmix: 60 GHz subharmonic up-conversion mixer, top level
+.subckt ostmix vcc gnd if_p if_n lo rf_p rf_n iref
+
+* bias
+xlad vcc gnd ilad fol ilo_p ilo_n qlo_p qlo_n bif ostmix_ladder
+
+* IF input
+xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
+
+* LO path: hybrid, then one buffer for each quad
+xhyb lo ib_p ib_n qb_p qb_n fol gnd ostmix_hybrid
+xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf
+xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf
+
+* stacked-LO core and tuned load
+xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd ostmix_core
+xload vcc gnd out_p out_n rf_p rf_n ostmix_load
+.ends ostmix
