@@ -1,0 +1,2 @@
+* stress peak test probes with no device
+.save v(col)
