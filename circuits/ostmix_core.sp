@@ -1,0 +1,140 @@
+* ostmix_core: IF pair, Q and I switching quads, split tail sinks and mirror tree
+.subckt ostmix_core out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd
+
+* IF pair, 16 x Nx=1 per side
+* 0.375 mA each, 6 mA/um2, fT 214 GHz (tables/ft_tt.csv, Vce 0.8 row); re 28.5/16 = 1.8 ohm
+xqif_p1 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p2 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p3 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p4 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p5 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p6 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p7 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p8 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p9 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p10 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p11 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p12 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p13 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p14 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p15 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p16 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_n1 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n2 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n3 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n4 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n5 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n6 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n7 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n8 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n9 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n10 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n11 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n12 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n13 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n14 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n15 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n16 c_n ifb_n e_n gnd npn13G2 Nx=1
+
+* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 1.8 + 4.3 = 8.6 ohm at tt
+xrdeg_p e_p d_p gnd rppd w=80u l=0.5u
+xrdeg_n d_n e_n gnd rppd w=80u l=0.5u
+* 6 x 7.5 pF = 45 pF keeps the DC balance on the sinks and adds under 2 ohm a side at 1 GHz
+xcdeg1 d_p d_n cap_cmim w=70.7u l=70.7u
+xcdeg2 d_p d_n cap_cmim w=70.7u l=70.7u
+xcdeg3 d_p d_n cap_cmim w=70.7u l=70.7u
+xcdeg4 d_p d_n cap_cmim w=70.7u l=70.7u
+xcdeg5 d_p d_n cap_cmim w=70.7u l=70.7u
+xcdeg6 d_p d_n cap_cmim w=70.7u l=70.7u
+
+* Q quad, 8 x Nx=1 per device
+* 0.75 mA each when on, 12 mA/um2, fT 277 GHz (tables/ft_tt.csv, Vce 0.8 row)
+xqq1_1 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_2 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_3 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_4 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_5 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_6 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_7 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq1_8 m_p qlo_p c_p gnd npn13G2 Nx=1
+xqq2_1 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_2 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_3 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_4 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_5 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_6 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_7 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq2_8 m_n qlo_n c_p gnd npn13G2 Nx=1
+xqq3_1 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_2 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_3 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_4 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_5 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_6 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_7 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq3_8 m_n qlo_p c_n gnd npn13G2 Nx=1
+xqq4_1 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_2 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_3 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_4 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_5 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_6 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_7 m_p qlo_n c_n gnd npn13G2 Nx=1
+xqq4_8 m_p qlo_n c_n gnd npn13G2 Nx=1
+
+* I quad, 8 x Nx=1 per device
+* 0.75 mA each when on, 12 mA/um2, fT 282 GHz (tables/ft_tt.csv, Vce 1.2 row)
+xqi1_1 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_2 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_3 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_4 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_5 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_6 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_7 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_8 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi2_1 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_2 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_3 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_4 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_5 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_6 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_7 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_8 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi3_1 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_2 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_3 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_4 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_5 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_6 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_7 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_8 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi4_1 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_2 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_3 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_4 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_5 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_6 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_7 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_8 out_p ilo_n m_n gnd npn13G2 Nx=1
+
+* mirror tree, 100 uA per 20u/1u
+xmref iref nbias gnd gnd sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=41u ps=41u
+xrref iref nbias gnd rppd w=1u l=7.4u
+xcnbias nbias gnd cap_cmim w=26u l=26u
+* 1000 um2 and more for matching; w=1400u gives 6 mA at 0.35 V against the 0.93 V reference drain
+xmtail_p e_p nbias gnd gnd sg13_hv_nmos w=1400u l=1u ng=70 ad=420p as=420p pd=1450u ps=1450u
+xmtail_n e_n nbias gnd gnd sg13_hv_nmos w=1400u l=1u ng=70 ad=420p as=420p pd=1450u ps=1450u
+xmlad ilad nbias gnd gnd sg13_hv_nmos w=40u l=1u ng=2 ad=12p as=12p pd=42u ps=42u
+
+* wire estimate
+cw_out_p out_p gnd 5f
+cw_out_n out_n gnd 5f
+cw_m_p m_p gnd 5f
+cw_m_n m_n gnd 5f
+cw_c_p c_p gnd 5f
+cw_c_n c_n gnd 5f
+cw_ilo_p ilo_p gnd 5f
+cw_ilo_n ilo_n gnd 5f
+cw_qlo_p qlo_p gnd 5f
+cw_qlo_n qlo_n gnd 5f
+.ends ostmix_core
