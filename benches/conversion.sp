@@ -2,6 +2,9 @@
 .include harness.sp
 .option method=gear reltol=1e-4
 .save v(rf_p) v(rf_n) i(vsup) v(vsup) v(xdut.ilo_p) v(xdut.ilo_n) v(xdut.qlo_p) v(xdut.qlo_n)
+.save v(xdut.ifb_p) v(xdut.ifb_n)
+* IF pair collector currents
+.save @q.xdut.xcore.xqif_p1.qnpn13g2[ic] @q.xdut.xcore.xqif_p2.qnpn13g2[ic] @q.xdut.xcore.xqif_p3.qnpn13g2[ic] @q.xdut.xcore.xqif_p4.qnpn13g2[ic] @q.xdut.xcore.xqif_p5.qnpn13g2[ic] @q.xdut.xcore.xqif_p6.qnpn13g2[ic] @q.xdut.xcore.xqif_p7.qnpn13g2[ic] @q.xdut.xcore.xqif_p8.qnpn13g2[ic] @q.xdut.xcore.xqif_p9.qnpn13g2[ic] @q.xdut.xcore.xqif_p10.qnpn13g2[ic] @q.xdut.xcore.xqif_p11.qnpn13g2[ic] @q.xdut.xcore.xqif_p12.qnpn13g2[ic] @q.xdut.xcore.xqif_p13.qnpn13g2[ic] @q.xdut.xcore.xqif_p14.qnpn13g2[ic] @q.xdut.xcore.xqif_p15.qnpn13g2[ic] @q.xdut.xcore.xqif_p16.qnpn13g2[ic] @q.xdut.xcore.xqif_n1.qnpn13g2[ic] @q.xdut.xcore.xqif_n2.qnpn13g2[ic] @q.xdut.xcore.xqif_n3.qnpn13g2[ic] @q.xdut.xcore.xqif_n4.qnpn13g2[ic] @q.xdut.xcore.xqif_n5.qnpn13g2[ic] @q.xdut.xcore.xqif_n6.qnpn13g2[ic] @q.xdut.xcore.xqif_n7.qnpn13g2[ic] @q.xdut.xcore.xqif_n8.qnpn13g2[ic] @q.xdut.xcore.xqif_n9.qnpn13g2[ic] @q.xdut.xcore.xqif_n10.qnpn13g2[ic] @q.xdut.xcore.xqif_n11.qnpn13g2[ic] @q.xdut.xcore.xqif_n12.qnpn13g2[ic] @q.xdut.xcore.xqif_n13.qnpn13g2[ic] @q.xdut.xcore.xqif_n14.qnpn13g2[ic] @q.xdut.xcore.xqif_n15.qnpn13g2[ic] @q.xdut.xcore.xqif_n16.qnpn13g2[ic]
 
 .control
 set wr_singlescale
@@ -23,6 +26,20 @@ meas tran swing_q pp drive_q from=6n to=8n
 let swing_i_mv = swing_i*500
 let swing_q_mv = swing_q*500
 print swing_i_mv swing_q_mv
+
+* emitter resistance of one IF side, R_tot = v_bd / i_cd at 1 GHz over the two measured periods
+let icd = @q.xdut.xcore.xqif_p1.qnpn13g2[ic] + @q.xdut.xcore.xqif_p2.qnpn13g2[ic] + @q.xdut.xcore.xqif_p3.qnpn13g2[ic] + @q.xdut.xcore.xqif_p4.qnpn13g2[ic] + @q.xdut.xcore.xqif_p5.qnpn13g2[ic] + @q.xdut.xcore.xqif_p6.qnpn13g2[ic] + @q.xdut.xcore.xqif_p7.qnpn13g2[ic] + @q.xdut.xcore.xqif_p8.qnpn13g2[ic] + @q.xdut.xcore.xqif_p9.qnpn13g2[ic] + @q.xdut.xcore.xqif_p10.qnpn13g2[ic] + @q.xdut.xcore.xqif_p11.qnpn13g2[ic] + @q.xdut.xcore.xqif_p12.qnpn13g2[ic] + @q.xdut.xcore.xqif_p13.qnpn13g2[ic] + @q.xdut.xcore.xqif_p14.qnpn13g2[ic] + @q.xdut.xcore.xqif_p15.qnpn13g2[ic] + @q.xdut.xcore.xqif_p16.qnpn13g2[ic] - (@q.xdut.xcore.xqif_n1.qnpn13g2[ic] + @q.xdut.xcore.xqif_n2.qnpn13g2[ic] + @q.xdut.xcore.xqif_n3.qnpn13g2[ic] + @q.xdut.xcore.xqif_n4.qnpn13g2[ic] + @q.xdut.xcore.xqif_n5.qnpn13g2[ic] + @q.xdut.xcore.xqif_n6.qnpn13g2[ic] + @q.xdut.xcore.xqif_n7.qnpn13g2[ic] + @q.xdut.xcore.xqif_n8.qnpn13g2[ic] + @q.xdut.xcore.xqif_n9.qnpn13g2[ic] + @q.xdut.xcore.xqif_n10.qnpn13g2[ic] + @q.xdut.xcore.xqif_n11.qnpn13g2[ic] + @q.xdut.xcore.xqif_n12.qnpn13g2[ic] + @q.xdut.xcore.xqif_n13.qnpn13g2[ic] + @q.xdut.xcore.xqif_n14.qnpn13g2[ic] + @q.xdut.xcore.xqif_n15.qnpn13g2[ic] + @q.xdut.xcore.xqif_n16.qnpn13g2[ic])
+let vbd = v(xdut.ifb_p) - v(xdut.ifb_n)
+linearize icd vbd
+let wave = 2*pi*1e9*time
+let window = time ge 4n
+let share = mean(window)
+let ic_cos = mean(window*icd*cos(wave))/share
+let ic_sin = mean(window*icd*sin(wave))/share
+let vb_cos = mean(window*vbd*cos(wave))/share
+let vb_sin = mean(window*vbd*sin(wave))/share
+let rtot_ohm = sqrt(vb_cos^2 + vb_sin^2)/sqrt(ic_cos^2 + ic_sin^2)
+print rtot_ohm
 
 echo "period 2e-9" > stimulus.txt
 echo "f_if 1e9" >> stimulus.txt

@@ -9,8 +9,8 @@ xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
 
 * LO path: hybrid, then one buffer for each quad
 xhyb lo ib_p ib_n qb_p qb_n fol gnd ostmix_hybrid
-xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf
-xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf
+xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf ltank=400p
+xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=500p
 
 * stacked-LO core and tuned load
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd ostmix_core

@@ -82,8 +82,8 @@ xqq4_6 m_p qlo_n c_n gnd npn13G2 Nx=1
 xqq4_7 m_p qlo_n c_n gnd npn13G2 Nx=1
 xqq4_8 m_p qlo_n c_n gnd npn13G2 Nx=1
 
-* I quad, 8 x Nx=1 per device
-* 0.75 mA each when on, 12 mA/um2, fT 282 GHz (tables/ft_tt.csv, Vce 1.2 row)
+* I quad, 16 x Nx=1 per device, each instance with its own mismatch draw
+* 0.42 mA each when on, 6.7 mA/um2, fT 228 GHz (tables/ft_tt.csv, Vce 1.2 row)
 xqi1_1 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_2 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_3 out_p ilo_p m_p gnd npn13G2 Nx=1
@@ -92,6 +92,14 @@ xqi1_5 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_6 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_7 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_8 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_9 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_10 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_11 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_12 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_13 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_14 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_15 out_p ilo_p m_p gnd npn13G2 Nx=1
+xqi1_16 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi2_1 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi2_2 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi2_3 out_n ilo_n m_p gnd npn13G2 Nx=1
@@ -100,6 +108,14 @@ xqi2_5 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi2_6 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi2_7 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi2_8 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_9 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_10 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_11 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_12 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_13 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_14 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_15 out_n ilo_n m_p gnd npn13G2 Nx=1
+xqi2_16 out_n ilo_n m_p gnd npn13G2 Nx=1
 xqi3_1 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi3_2 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi3_3 out_n ilo_p m_n gnd npn13G2 Nx=1
@@ -108,6 +124,14 @@ xqi3_5 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi3_6 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi3_7 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi3_8 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_9 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_10 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_11 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_12 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_13 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_14 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_15 out_n ilo_p m_n gnd npn13G2 Nx=1
+xqi3_16 out_n ilo_p m_n gnd npn13G2 Nx=1
 xqi4_1 out_p ilo_n m_n gnd npn13G2 Nx=1
 xqi4_2 out_p ilo_n m_n gnd npn13G2 Nx=1
 xqi4_3 out_p ilo_n m_n gnd npn13G2 Nx=1
@@ -116,6 +140,14 @@ xqi4_5 out_p ilo_n m_n gnd npn13G2 Nx=1
 xqi4_6 out_p ilo_n m_n gnd npn13G2 Nx=1
 xqi4_7 out_p ilo_n m_n gnd npn13G2 Nx=1
 xqi4_8 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_9 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_10 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_11 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_12 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_13 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_14 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_15 out_p ilo_n m_n gnd npn13G2 Nx=1
+xqi4_16 out_p ilo_n m_n gnd npn13G2 Nx=1
 
 * mirror tree, 100 uA per 20u/1u
 xmref iref nbias gnd gnd sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=41u ps=41u

@@ -1,9 +1,9 @@
 * ostmix_load: tuned collector load, common-mode trap and output coupling
 .subckt ostmix_load vcc gnd out_p out_n rf_p rf_n
 
-* coils, 53 pH resonates out_p and out_n with the trap capacitors at 60 GHz
-xlp vcc out_p gnd ostmix_coil l=53p q=10 f0=60e9
-xln vcc out_n gnd ostmix_coil l=53p q=10 f0=60e9
+* coils, 41 pH resonates out_p and out_n with the trap capacitors at 60 GHz
+xlp vcc out_p gnd ostmix_coil l=41p q=10 f0=60e9
+xln vcc out_n gnd ostmix_coil l=41p q=10 f0=60e9
 
 * common-mode trap, series resonant at 2fLO
 * The I-quad emitters follow the full-wave LO, so their capacitance draws a large common-mode
