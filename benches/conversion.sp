@@ -1,8 +1,9 @@
 * ostmix conversion: IF -30 dBm at 1 GHz, LO 0 dBm at 29.5 GHz, 60 GHz USB gain and supply power
 .include harness.sp
 .option method=gear reltol=1e-4
+.csparam lo_dbm={plo_dbm}
 .save v(rf_p) v(rf_n) i(vsup) v(vsup) v(xdut.ilo_p) v(xdut.ilo_n) v(xdut.qlo_p) v(xdut.qlo_n)
-.save v(xdut.ifb_p) v(xdut.ifb_n)
+.save v(xdut.ifb_p) v(xdut.ifb_n) v(xdut.fol) v(xdut.xbufi.e_p) v(xdut.xbufq.e_p)
 * IF pair collector currents
 .save @q.xdut.xcore.xqif_p1.qnpn13g2[ic] @q.xdut.xcore.xqif_p2.qnpn13g2[ic] @q.xdut.xcore.xqif_p3.qnpn13g2[ic] @q.xdut.xcore.xqif_p4.qnpn13g2[ic] @q.xdut.xcore.xqif_p5.qnpn13g2[ic] @q.xdut.xcore.xqif_p6.qnpn13g2[ic] @q.xdut.xcore.xqif_p7.qnpn13g2[ic] @q.xdut.xcore.xqif_p8.qnpn13g2[ic] @q.xdut.xcore.xqif_p9.qnpn13g2[ic] @q.xdut.xcore.xqif_p10.qnpn13g2[ic] @q.xdut.xcore.xqif_p11.qnpn13g2[ic] @q.xdut.xcore.xqif_p12.qnpn13g2[ic] @q.xdut.xcore.xqif_p13.qnpn13g2[ic] @q.xdut.xcore.xqif_p14.qnpn13g2[ic] @q.xdut.xcore.xqif_p15.qnpn13g2[ic] @q.xdut.xcore.xqif_p16.qnpn13g2[ic] @q.xdut.xcore.xqif_n1.qnpn13g2[ic] @q.xdut.xcore.xqif_n2.qnpn13g2[ic] @q.xdut.xcore.xqif_n3.qnpn13g2[ic] @q.xdut.xcore.xqif_n4.qnpn13g2[ic] @q.xdut.xcore.xqif_n5.qnpn13g2[ic] @q.xdut.xcore.xqif_n6.qnpn13g2[ic] @q.xdut.xcore.xqif_n7.qnpn13g2[ic] @q.xdut.xcore.xqif_n8.qnpn13g2[ic] @q.xdut.xcore.xqif_n9.qnpn13g2[ic] @q.xdut.xcore.xqif_n10.qnpn13g2[ic] @q.xdut.xcore.xqif_n11.qnpn13g2[ic] @q.xdut.xcore.xqif_n12.qnpn13g2[ic] @q.xdut.xcore.xqif_n13.qnpn13g2[ic] @q.xdut.xcore.xqif_n14.qnpn13g2[ic] @q.xdut.xcore.xqif_n15.qnpn13g2[ic] @q.xdut.xcore.xqif_n16.qnpn13g2[ic]
 
@@ -18,6 +19,11 @@ meas tran vsupply avg v(vsup) from=4n to=8n
 let supply_mw = -isup*vsupply*1000
 print supply_mw
 
+* follower bias at the operating point
+meas tran fol_v find v(xdut.fol) at=0
+meas tran follower_i_v find v(xdut.xbufi.e_p) at=0
+meas tran follower_q_v find v(xdut.xbufq.e_p) at=0
+
 * quad drive, peak differential over the last period
 let drive_i = v(xdut.ilo_p) - v(xdut.ilo_n)
 let drive_q = v(xdut.qlo_p) - v(xdut.qlo_n)
@@ -25,7 +31,7 @@ meas tran swing_i pp drive_i from=6n to=8n
 meas tran swing_q pp drive_q from=6n to=8n
 let swing_i_mv = swing_i*500
 let swing_q_mv = swing_q*500
-print swing_i_mv swing_q_mv
+print lo_dbm swing_i_mv swing_q_mv
 
 * emitter resistance of one IF side, R_tot = v_bd / i_cd at 1 GHz over the two measured periods
 let icd = @q.xdut.xcore.xqif_p1.qnpn13g2[ic] + @q.xdut.xcore.xqif_p2.qnpn13g2[ic] + @q.xdut.xcore.xqif_p3.qnpn13g2[ic] + @q.xdut.xcore.xqif_p4.qnpn13g2[ic] + @q.xdut.xcore.xqif_p5.qnpn13g2[ic] + @q.xdut.xcore.xqif_p6.qnpn13g2[ic] + @q.xdut.xcore.xqif_p7.qnpn13g2[ic] + @q.xdut.xcore.xqif_p8.qnpn13g2[ic] + @q.xdut.xcore.xqif_p9.qnpn13g2[ic] + @q.xdut.xcore.xqif_p10.qnpn13g2[ic] + @q.xdut.xcore.xqif_p11.qnpn13g2[ic] + @q.xdut.xcore.xqif_p12.qnpn13g2[ic] + @q.xdut.xcore.xqif_p13.qnpn13g2[ic] + @q.xdut.xcore.xqif_p14.qnpn13g2[ic] + @q.xdut.xcore.xqif_p15.qnpn13g2[ic] + @q.xdut.xcore.xqif_p16.qnpn13g2[ic] - (@q.xdut.xcore.xqif_n1.qnpn13g2[ic] + @q.xdut.xcore.xqif_n2.qnpn13g2[ic] + @q.xdut.xcore.xqif_n3.qnpn13g2[ic] + @q.xdut.xcore.xqif_n4.qnpn13g2[ic] + @q.xdut.xcore.xqif_n5.qnpn13g2[ic] + @q.xdut.xcore.xqif_n6.qnpn13g2[ic] + @q.xdut.xcore.xqif_n7.qnpn13g2[ic] + @q.xdut.xcore.xqif_n8.qnpn13g2[ic] + @q.xdut.xcore.xqif_n9.qnpn13g2[ic] + @q.xdut.xcore.xqif_n10.qnpn13g2[ic] + @q.xdut.xcore.xqif_n11.qnpn13g2[ic] + @q.xdut.xcore.xqif_n12.qnpn13g2[ic] + @q.xdut.xcore.xqif_n13.qnpn13g2[ic] + @q.xdut.xcore.xqif_n14.qnpn13g2[ic] + @q.xdut.xcore.xqif_n15.qnpn13g2[ic] + @q.xdut.xcore.xqif_n16.qnpn13g2[ic])

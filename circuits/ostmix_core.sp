@@ -2,7 +2,7 @@
 .subckt ostmix_core out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd
 
 * IF pair, 16 x Nx=1 per side
-* 0.375 mA each, 6 mA/um2, fT 214 GHz (tables/ft_tt.csv, Vce 0.8 row); re 28.5/16 = 1.8 ohm
+* 0.42 mA each, 6.7 mA/um2, fT 223 GHz (tables/ft_tt.csv, Vce 0.8 row); re 28.5/16 = 1.8 ohm
 xqif_p1 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p2 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p3 c_p ifb_p e_p gnd npn13G2 Nx=1
@@ -36,7 +36,7 @@ xqif_n14 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n15 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n16 c_n ifb_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 1.8 + 4.3 = 8.6 ohm at tt
+* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 1.8 + 3.9 = 8.2 ohm at tt by hand, 9.2 ohm simulated
 xrdeg_p e_p d_p gnd rppd w=80u l=0.5u
 xrdeg_n d_n e_n gnd rppd w=80u l=0.5u
 * 6 x 7.5 pF = 45 pF keeps the DC balance on the sinks and adds under 2 ohm a side at 1 GHz
@@ -48,7 +48,7 @@ xcdeg5 d_p d_n cap_cmim w=70.7u l=70.7u
 xcdeg6 d_p d_n cap_cmim w=70.7u l=70.7u
 
 * Q quad, 8 x Nx=1 per device
-* 0.75 mA each when on, 12 mA/um2, fT 277 GHz (tables/ft_tt.csv, Vce 0.8 row)
+* 0.84 mA each when on, 13.4 mA/um2, fT 286 GHz (tables/ft_tt.csv, Vce 0.8 row)
 xqq1_1 m_p qlo_p c_p gnd npn13G2 Nx=1
 xqq1_2 m_p qlo_p c_p gnd npn13G2 Nx=1
 xqq1_3 m_p qlo_p c_p gnd npn13G2 Nx=1
@@ -83,6 +83,8 @@ xqq4_7 m_p qlo_n c_n gnd npn13G2 Nx=1
 xqq4_8 m_p qlo_n c_n gnd npn13G2 Nx=1
 
 * I quad, 16 x Nx=1 per device, each instance with its own mismatch draw
+* More instances would not help the 2fLO leakage, since the kit's area draw also moves
+* each instance's junction capacitance (doc/failures.rst).
 * 0.42 mA each when on, 6.7 mA/um2, fT 228 GHz (tables/ft_tt.csv, Vce 1.2 row)
 xqi1_1 out_p ilo_p m_p gnd npn13G2 Nx=1
 xqi1_2 out_p ilo_p m_p gnd npn13G2 Nx=1
@@ -153,7 +155,7 @@ xqi4_16 out_p ilo_n m_n gnd npn13G2 Nx=1
 xmref iref nbias gnd gnd sg13_hv_nmos w=20u l=1u ad=6p as=6p pd=41u ps=41u
 xrref iref nbias gnd rppd w=1u l=7.4u
 xcnbias nbias gnd cap_cmim w=26u l=26u
-* 1000 um2 and more for matching; w=1400u gives 6 mA at 0.35 V against the 0.93 V reference drain
+* 1000 um2 and more for matching; w=1400u gives 6.75 mA at 0.34 V against the 0.93 V reference drain
 xmtail_p e_p nbias gnd gnd sg13_hv_nmos w=1400u l=1u ng=70 ad=420p as=420p pd=1450u ps=1450u
 xmtail_n e_n nbias gnd gnd sg13_hv_nmos w=1400u l=1u ng=70 ad=420p as=420p pd=1450u ps=1450u
 xmlad ilad nbias gnd gnd sg13_hv_nmos w=40u l=1u ng=2 ad=12p as=12p pd=42u ps=42u

@@ -1,7 +1,7 @@
 * ostmix_lobuf: differential emitter-follower LO buffer
-.subckt ostmix_lobuf vcc gnd in_p in_n out_p out_n nbias ltank=300p
+.subckt ostmix_lobuf vcc gnd in_p in_n out_p out_n nbias ltank=400p
 
-* base stoppers, 10 ohm against the follower's negative input resistance
+* base stoppers, 20 ohm against the follower's negative input resistance
 xrs_p in_p b_p gnd rppd w=10u l=0.5u
 xrs_n in_n b_n gnd rppd w=10u l=0.5u
 
@@ -16,7 +16,8 @@ xqf_n2 vcc b_n e_n gnd npn13G2 Nx=1
 xqf_n3 vcc b_n e_n gnd npn13G2 Nx=1
 xqf_n4 vcc b_n e_n gnd npn13G2 Nx=1
 
-* 150 ohm hides the sink's 0.3 pF drain from the emitter; 0.6 V drop, rppd 0.5 mA/um
+* 300 ohm hides the sink's 0.3 pF drain from the emitter
+* It drops 1.2 V, which leaves the sink 0.65 V at 3.0 V and slow_cold.
 xre_p e_p s_p gnd rppd w=8u l=9.1u
 xre_n e_n s_n gnd rppd w=8u l=9.1u
 
@@ -24,12 +25,11 @@ xre_n e_n s_n gnd rppd w=8u l=9.1u
 xmf_p s_p nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u ps=840u
 xmf_n s_n nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u ps=840u
 
-* output coupling, 2 pF against about 0.3 pF of switching-quad base
+* output coupling, 2 pF against 0.2 pF of I-quad base
 xco_p e_p out_p cap_cmim w=36.5u l=36.5u
 xco_n e_n out_n cap_cmim w=36.5u l=36.5u
 
-* shunt coil across the quad bases, resonating their input capacitance at fLO
-* It also ties both bases to the same DC level.
+* coil across the quad bases, resonating their input capacitance at fLO
 xltank out_p out_n gnd ostmix_coil l={ltank} q=12 f0=29.5e9
 
 * wire estimate
