@@ -101,7 +101,8 @@ leakage bench over 64 mismatch samples. Both are outside CI.
 
 One whole-circuit transient (the conversion deck, 8 ns with a 0.5 ps largest step) took 39.5 s
 on one thread of the AMD EPYC host used here, against a budget of 90 s. The last CI run on a
-clean clone took 560 s of wall time, against an aim of 30 minutes.
+clean clone (.ci/run with an empty HOME) took 365 s of wall time on 8 cores, against an aim of
+30 minutes. It ended in SIGNOFF OPEN, with the three rows of signoff/pending open.
 
 ## Tools
 
