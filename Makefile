@@ -3,10 +3,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png build unit signoff check conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot clean
+.PHONY: help tables probes layout layout-png model build unit signoff check conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot clean
 
 help:
-	@echo "make build             remake the fT tables, stress probes and core layout, and compare"
+	@echo "make build             remake and compare the fT tables and stress probes, draw the core, compile the model"
+	@echo "make model             compile the Verilog-A model with OpenVAF"
 	@echo "make unit              unit tests of the measurement code"
 	@echo "make signoff           signoff run on both configurations"
 	@echo "make check             build, unit and signoff: what CI runs"
@@ -42,7 +43,12 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/gds/ostmix_core.gds doc/ostmix_core_layout.png
 
-build: tables probes layout
+# the Verilog-A model, compiled for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/ostmix.va -o build/model/ostmix.osdi
+
+build: tables probes layout model
 
 unit:
 	$(PYTHON) -m pytest -q tests

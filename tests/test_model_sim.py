@@ -1,0 +1,163 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ostmix import model_sim
+from ostmix.model_sim import ModelError, gain_ripple_db, lo_1db_dbm, model_card, oip3_dbm
+from ostmix.spectrum import amplitude_of_dbm
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "model"
+HARD_SWITCHING = json.loads((CASES / "hard_switching.json").read_text())
+
+
+# model card
+
+def test_card_sets_every_parameter_of_the_model():
+    declared = re.findall(r"parameter real (\w+)", (ROOT / "model" / "ostmix.va").read_text())
+    assert sorted(declared) == sorted(model_sim.PARAMETERS)
+
+    card = model_card(HARD_SWITCHING)
+    assert card.startswith(".model ostmix_fit ostmix_va(")
+    for name in model_sim.PARAMETERS:
+        assert len(re.findall(rf"\b{name}=", card)) == 1, name
+
+
+def test_offsets_may_be_negative():
+    card = model_card(HARD_SWITCHING | {"v_os": -2e-3, "i_sw_os": -1e-5})
+    assert "v_os=-0.002" in card and "i_sw_os=-1e-05" in card
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"r_o": None}, "missing model parameters: r_o"),
+    ({"r_out": 150.0}, "unknown model parameters: r_out"),
+    ({"gm_if": math.nan}, "gm_if is not finite"),
+    ({"f_o": math.inf}, "f_o is not finite"),
+    ({"v_sw": -0.2}, "v_sw must be positive"),
+    ({"q_o": 0.0}, "q_o must be positive"),
+    ({"g_sw": "0.7"}, "g_sw is not a number"),
+])
+def test_card_rejects_bad_parameters(change, message):
+    params = dict(HARD_SWITCHING)
+    for name, value in change.items():
+        if value is None:
+            del params[name]
+        else:
+            params[name] = value
+    with pytest.raises(ModelError, match=message):
+        model_card(params)
+
+
+# sweep figures
+
+def test_ripple_is_highest_less_lowest_gain():
+    band = [(57.0, 5.0), (58.0, 6.2), (60.0, 6.8), (62.0, 6.5), (64.0, 4.9)]
+    assert gain_ripple_db(band) == pytest.approx(1.9)
+    assert gain_ripple_db(list(reversed(band))) == pytest.approx(1.9)
+
+
+def test_lo_power_for_1db_is_interpolated():
+    # peak 6.2 dB at -1 dBm, so the 5.2 dB threshold is 0.8 of the way from -4 to -3 dBm
+    sweep = [(-6.0, 0.0), (-5.0, 2.0), (-4.0, 4.0), (-3.0, 5.5), (-2.0, 6.0), (-1.0, 6.2), (0.0, 6.0)]
+    assert lo_1db_dbm(sweep) == pytest.approx(-3.2)
+
+
+@pytest.mark.parametrize("sweep, message", [
+    ([(-6.0, 0.0), (-5.0, 3.0), (-4.0, 5.0), (-3.0, 5.8), (-2.0, 6.1)], "still rises at LO -2 dBm"),
+    ([(-6.0, 5.5), (-5.0, 6.0), (-4.0, 6.2), (-3.0, 6.1)], "already within 1 dB"),
+    ([(-6.0, 0.0), (-4.0, 5.0), (-5.0, 6.0), (-3.0, 5.8)], "not rising"),
+    ([(-6.0, 0.0)], "at least two points"),
+])
+def test_lo_power_for_1db_fails_when_undecided(sweep, message):
+    with pytest.raises(ModelError, match=message):
+        lo_1db_dbm(sweep)
+
+
+def two_tone_rows(oip3, gain, levels, im3_slope=3.0):
+    """Levels, tone and IM3 powers of a mixer with a known intercept, compressing above -20 dBm."""
+    rows = []
+    for level in levels:
+        squeeze = max(0.0, level + 20.0) * 0.3
+        fund = level + gain - squeeze
+        im3 = 3.0 * (levels[0] + gain) - 2.0 * oip3 + im3_slope * (level - levels[0])
+        rows.append((level, fund, im3))
+    return rows
+
+
+def test_oip3_from_the_lowest_levels():
+    rows = two_tone_rows(oip3=10.0, gain=7.0, levels=[-40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0])
+    assert oip3_dbm(rows) == pytest.approx(10.0)
+    assert oip3_dbm(list(reversed(rows))) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (two_tone_rows(10.0, 7.0, [-40.0, -35.0, -30.0], im3_slope=2.0), "rises 2.00 dB/dB"),
+    ([(-40.0, -33.0, -math.inf), (-35.0, -28.0, -100.0)], "not finite"),
+    ([(-40.0, -33.0, -99.0)], "at least two levels"),
+])
+def test_oip3_fails_without_a_third_order_slope(rows, message):
+    with pytest.raises(ModelError, match=message):
+        oip3_dbm(rows)
+
+
+def test_two_tone_products_are_read_at_their_own_bins(tmp_path):
+    period = model_sim.TWO_TONE_PERIOD
+    tones = [(59.99e9, -20.0), (60.01e9, -21.0), (59.97e9, -60.0), (60.03e9, -66.0)]
+    rng = np.random.default_rng(5)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5e-12, 1.0e-12, int(3 * period / 0.5e-12)))))
+    time = np.append(time[time < 3 * period - 0.5e-12], 3 * period)
+    differential = sum(amplitude_of_dbm(dbm, 100.0) * np.cos(2 * np.pi * frequency * time + 0.7)
+                       for frequency, dbm in tones)
+    rows = np.column_stack((time, 1.2 + differential / 2, 1.2 - differential / 2))
+    np.savetxt(tmp_path / "rf_0.txt", rows, fmt="%.12e", header="time v(rf_p) v(rf_n)", comments=" ")
+    (tmp_path / "stimulus.txt").write_text(model_sim.stimulus_text(29.5e9, -30.0, two_tone=True))
+
+    powers = model_sim.two_tone_powers(tmp_path)
+    assert powers["tone_low_dbm"] == pytest.approx(-20.0, abs=0.02)
+    assert powers["tone_high_dbm"] == pytest.approx(-21.0, abs=0.02)
+    assert powers["im3_low_dbm"] == pytest.approx(-60.0, abs=0.05)
+    assert powers["im3_high_dbm"] == pytest.approx(-66.0, abs=0.05)
+    assert powers["if_dbm"] == -30.0
+
+
+# the model in ngspice
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    path = tmp_path_factory.mktemp("model") / "ostmix.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "ostmix.va"), "-o", str(path)], check=True,
+                   capture_output=True)
+    return path
+
+
+def test_hard_switching_gain_by_hand(osdi, tmp_path):
+    # The IF port is 10 Mohm, so the pair sees the source's open-circuit 2 aif, and v_c = 100 V
+    # keeps it linear. The 0.316 V of LO drive over v_sw = 3 mV makes tanh(v_i/v_sw) tanh(v_q/v_sw)
+    # a +-1 square wave at 2 fLO, whose fundamental is 4/pi. The USB current is then
+    # g_sw gm_if (2 aif) (4/pi)/2, and half of it in each side's 25 ohm (the tank's 50 ohm beside
+    # the PA driver's 50 ohm, with 100 fF and 20 fF resonating at 60 GHz) makes V_usb = i_usb 25 ohm
+    # differential. Against the available aif^2/200 the gain is (4/pi g_sw gm_if 25 ohm)^2, 4.04 dB.
+    params = HARD_SWITCHING
+    c_tank = params["q_o"] / (2 * math.pi * params["f_o"] * params["r_o"])
+    l_tank = params["r_o"] / (2 * math.pi * params["f_o"] * params["q_o"])
+    assert 1 / (2 * math.pi * math.sqrt(l_tank * (c_tank + 20e-15))) == pytest.approx(60e9, rel=1e-4)
+
+    expected = 20 * math.log10(4 / math.pi * params["g_sw"] * params["gm_if"] * params["a_if"] * 25.0)
+    result = model_sim.run_point(tmp_path, params, osdi)
+    assert result["gain_db"] == pytest.approx(expected, abs=0.1)
+    assert expected == pytest.approx(4.04, abs=0.01)
+
+
+def test_broken_model_fails_the_run(tmp_path):
+    broken = tmp_path / "broken.osdi"
+    broken.write_text("not a library\n")
+    with pytest.raises(ModelError, match="ngspice failed"):
+        model_sim.run_point(tmp_path / "run", HARD_SWITCHING, broken)
