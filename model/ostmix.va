@@ -53,15 +53,17 @@ module ostmix_va(vcc, gnd, if_p, if_n, lo, rf_p, rf_n, iref);
         // LO port
         I(lo, gnd) <+ V(lo, gnd)/r_lo + c_lo*ddt(V(lo, gnd));
 
-        // quad drives
-        // Each section keeps its lowpass output x and y = x'/w on two nodes, both of order a volt.
+        // quad drives, one bandpass section each
+        // The I section is tuned below fLO and the Q section above it, so their phases part by
+        // about 90 degrees, as the hybrid's do. Each keeps its lowpass output x and y = x'/w on
+        // two nodes, both of order a volt.
         // Each node carries the equation that holds its own voltage at DC, to keep the diagonal full.
         I(i_y, gnd) <+ V(i_y, gnd) - ddt(V(i_x, gnd))/w_i;
         I(i_x, gnd) <+ V(i_x, gnd) + V(i_y, gnd)/q_i + ddt(V(i_y, gnd))/w_i - V(lo, gnd);
         I(q_y, gnd) <+ V(q_y, gnd) - ddt(V(q_x, gnd))/w_q;
         I(q_x, gnd) <+ V(q_x, gnd) + V(q_y, gnd)/q_q + ddt(V(q_y, gnd))/w_q - V(lo, gnd);
         v_i = a_i/q_i*V(i_y, gnd);
-        v_q = a_q/q_q*V(q_x, gnd);
+        v_q = a_q/q_q*V(q_y, gnd);
 
         // switching, half the current into each output
         i_rf = g_sw*i_if*tanh(v_i/v_sw)*tanh(v_q/v_sw);

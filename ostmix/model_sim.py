@@ -260,6 +260,12 @@ def two_tone(runs, params, osdi):
     return rows
 
 
+def switching_limit(runs, params, osdi):
+    """Gain at 29.5 GHz and LO 0 dBm with hard-switching quads, the top of the LO sweep's curve."""
+    hard = dict(params, v_sw=1e-4)
+    return run_point(runs.next(), hard, osdi, flo=29.5e9, plo_dbm=0, pif_dbm=-30)["gain_db"]
+
+
 # figures
 
 def gain_ripple_db(rows):
@@ -269,8 +275,12 @@ def gain_ripple_db(rows):
     return max(gains) - min(gains)
 
 
-def lo_1db_dbm(rows):
-    """Lowest LO power at which the gain comes within 1 dB of the sweep's peak, interpolated."""
+def lo_1db_dbm(rows, limit=None):
+    """Lowest LO power at which the gain comes within 1 dB of its peak, interpolated.
+
+    The peak is the sweep's highest gain, or the hard-switching limit where the gain only
+    saturates; without a limit, a sweep whose gain still rises at its end can't be decided.
+    """
     if len(rows) < 2:
         raise ModelError("an LO sweep needs at least two points")
     levels = [level for level, _ in rows]
@@ -278,7 +288,9 @@ def lo_1db_dbm(rows):
         raise ModelError(f"LO levels are not rising: {levels}")
     gains = [gain for _, gain in rows]
     peak = max(gains)
-    if gains.index(peak) == len(gains) - 1:
+    if limit is not None:
+        peak = max(peak, limit)
+    elif gains.index(peak) == len(gains) - 1:
         raise ModelError(f"the gain still rises at LO {levels[-1]:g} dBm, so its peak is not in the sweep")
     threshold = peak - 1.0
     if gains[0] >= threshold:
@@ -288,7 +300,7 @@ def lo_1db_dbm(rows):
         if gain_high >= threshold:
             fraction = (threshold - gain_low) / (gain_high - gain_low)
             return level_low + fraction * (level_high - level_low)
-    raise ModelError("no LO power reaches 1 dB below the peak")
+    raise ModelError(f"the gain stays more than 1 dB under its peak up to LO {levels[-1]:g} dBm")
 
 
 def oip3_dbm(rows):
@@ -334,9 +346,10 @@ def sweeps(arguments, command):
         write_table(os.path.join(arguments.out, f"{name}.csv"), command, header, tables[name])
         print(f"{name}: {len(tables[name])} runs in {time.monotonic() - start:.1f} s", file=sys.stderr)
 
+    limit = switching_limit(runs, params, arguments.osdi)
     figures, failures = {}, []
     for name, figure in [("gain_ripple_db", lambda: gain_ripple_db(tables["band"])),
-                         ("lo_1db_dbm", lambda: lo_1db_dbm(tables["lo"])),
+                         ("lo_1db_dbm", lambda: lo_1db_dbm(tables["lo"], limit)),
                          ("oip3_dbm", lambda: oip3_dbm(tables["two_tone"])),
                          ("gain_db", lambda: centre_gain(tables["band"]))]:
         try:

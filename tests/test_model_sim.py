@@ -140,7 +140,9 @@ def osdi(tmp_path_factory):
 
 def test_hard_switching_gain_by_hand(osdi, tmp_path):
     # The IF port is 10 Mohm, so the pair sees the source's open-circuit 2 aif, and v_c = 100 V
-    # keeps it linear. The 0.316 V of LO drive over v_sw = 3 mV makes tanh(v_i/v_sw) tanh(v_q/v_sw)
+    # keeps it linear. The drive sections sit at 29.5 GHz / 1.1805 and 29.5 GHz x 1.1805 with
+    # q = 3, so at fLO they are 45 degrees either side and the drives are in quadrature. The
+    # 0.22 V of LO drive over v_sw = 3 mV makes tanh(v_i/v_sw) tanh(v_q/v_sw)
     # a +-1 square wave at 2 fLO, whose fundamental is 4/pi. The USB current is then
     # g_sw gm_if (2 aif) (4/pi)/2, and half of it in each side's 25 ohm (the tank's 50 ohm beside
     # the PA driver's 50 ohm, with 100 fF and 20 fF resonating at 60 GHz) makes V_usb = i_usb 25 ohm

@@ -1,0 +1,326 @@
+"""Block testbenches of the model fit: decks, ngspice runs and their records."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "ostmix.sp"
+
+LO_SPAN = (28e9, 32e9, 17)
+RF_SPAN = (57e9, 64e9, 29)
+F_IF = 1e9
+F_LO = 29.5e9
+F_IF_SWITCHING = F_LO / 10
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                   r"failed to converge|Too (few|many) parameters", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+
+
+class BlockError(Exception):
+    pass
+
+
+def top_instances(path=TOP):
+    """The instance lines of the ostmix subcircuit, with its gnd port tied to node 0."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == "ostmix":
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return lines
+        elif inside and words[0].lower().startswith("x"):
+            lines.append(" ".join("0" if word == "gnd" else word for word in words))
+    raise BlockError(f"{path}: no complete subcircuit ostmix")
+
+
+def instances(names, renames=None):
+    """The chosen top-level instances, with some of their nodes renamed."""
+    renames = renames or {}
+    chosen = {}
+    for line in top_instances():
+        name = line.split()[0]
+        if name in names:
+            words = line.split()
+            for index, word in enumerate(words[1:], 1):
+                key = (name, word)
+                if key in renames:
+                    words[index] = renames[key]
+            chosen[name] = " ".join(words)
+    missing = [name for name in names if name not in chosen]
+    if missing:
+        raise BlockError(f"{TOP}: no instance {', '.join(missing)}")
+    return "\n".join(chosen[name] for name in names)
+
+
+def supply(bond=True):
+    text = ["vsup vsup 0 {vdd}", "iiref vsup iref dc 100u", "riref vsup iref 1meg"]
+    if bond:
+        text += ["rsup vsup vboard 0.1", "lbond vboard vbond 1n", "rbond vbond vcc 0.12", "cpad vcc 0 60f"]
+    else:
+        text += ["rsup vsup vcc 0.1"]
+    return "\n".join(text)
+
+
+def head(title, header, netlist):
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{ROOT / "benches" / "pa_driver.sp"}"'])
+
+
+# whole top level at rest: LO path, load and IF input
+
+def deck_ac(header, netlist):
+    lo_start, lo_stop, lo_points = LO_SPAN
+    rf_start, rf_stop, rf_points = RF_SPAN
+    return f"""{head("ostmix model block: LO path, load and IF input, AC at rest", header, netlist)}
+{instances(["xlad", "xifin", "xhyb", "xbufi", "xbufq", "xcore", "xload"])}
+{supply()}
+vifp ifs_p 0 dc 0 ac 0
+vifn ifs_n 0 dc 0 ac 0
+rifp ifs_p if_p 50
+rifn ifs_n if_n 50
+vlo los 0 dc 0 ac 0
+rlo los lo 50
+xpa rf_p rf_n 0 pa_driver
+
+* differential collector current, 0.5 A out of out_p and into out_n
+iload out_p out_n dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply_a = -i(vsup)
+let iref_v = v(iref)
+let ilo_p_v = v(ilo_p)
+let ilo_n_v = v(ilo_n)
+let qlo_p_v = v(qlo_p)
+let qlo_n_v = v(qlo_n)
+print supply_a iref_v ilo_p_v ilo_n_v qlo_p_v qlo_n_v
+
+alter @vlo[acmag] = 1
+ac lin {lo_points} {lo_start:g} {lo_stop:g}
+let lo_re = real(v(lo))
+let lo_im = imag(v(lo))
+let ilo_re = real((v(los) - v(lo))/50)
+let ilo_im = imag((v(los) - v(lo))/50)
+let di_re = real(v(ilo_p) - v(ilo_n))
+let di_im = imag(v(ilo_p) - v(ilo_n))
+let dq_re = real(v(qlo_p) - v(qlo_n))
+let dq_im = imag(v(qlo_p) - v(qlo_n))
+wrdata lo_ac.txt lo_re lo_im ilo_re ilo_im di_re di_im dq_re dq_im
+alter @vlo[acmag] = 0
+
+alter @iload[acmag] = 0.5
+ac lin {rf_points} {rf_start:g} {rf_stop:g}
+let rf_re = real(v(rf_p) - v(rf_n))
+let rf_im = imag(v(rf_p) - v(rf_n))
+wrdata load_ac.txt rf_re rf_im
+alter @iload[acmag] = 0
+
+alter @vifp[acmag] = 0.5
+alter @vifn[acmag] = -0.5
+ac lin 3 {0.99 * F_IF:g} {1.01 * F_IF:g}
+let if_re = real(v(if_p) - v(if_n))
+let if_im = imag(v(if_p) - v(if_n))
+let iif_re = real((v(ifs_p) - v(if_p))/50)
+let iif_im = imag((v(ifs_p) - v(if_p))/50)
+let ifb_re = real(v(ifb_p) - v(ifb_n))
+let ifb_im = imag(v(ifb_p) - v(ifb_n))
+wrdata if_ac.txt if_re if_im iif_re iif_im ifb_re ifb_im
+.endc
+.end
+"""
+
+
+# the IF pair and both quads with the LO ports driven from sources at their resting bias
+
+IF_LEVELS_DBM = (-30, -15, -10, -5)
+
+
+def source_amplitude(dbm):
+    """Peak open-circuit voltage of the 100 ohm differential IF source at an available power."""
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10))
+
+
+def core_top(bias, drive_i, drive_q, if_source):
+    """Ladder, IF input and core, with out_p and out_n held at vcc through ammeters.
+
+    drive_i and drive_q are the source values added to each quad base's resting bias, as
+    (p, n) texts, and if_source is the (p, n) texts of the IF source, 50 ohm a side.
+    """
+    renames = {("xcore", "out_p"): "col_p", ("xcore", "out_n"): "col_n",
+               ("xcore", "ilo_p"): "di_p", ("xcore", "ilo_n"): "di_n",
+               ("xcore", "qlo_p"): "dq_p", ("xcore", "qlo_n"): "dq_n"}
+    return f"""{instances(["xlad", "xifin", "xcore"], renames)}
+{supply(bond=False)}
+vifp ifs_p 0 {if_source[0]}
+vifn ifs_n 0 {if_source[1]}
+rifp ifs_p if_p 50
+rifn ifs_n if_n 50
+
+* collector currents into an AC short at vcc
+vcol_p vcc col_p dc 0
+vcol_n vcc col_n dc 0
+
+* quad bases at their resting bias plus the drive
+vbi_p bi_p 0 dc {bias["ilo_p_v"]:.6f}
+vbi_n bi_n 0 dc {bias["ilo_n_v"]:.6f}
+vbq_p bq_p 0 dc {bias["qlo_p_v"]:.6f}
+vbq_n bq_n 0 dc {bias["qlo_n_v"]:.6f}
+vdi_p di_p bi_p {drive_i[0]}
+vdi_n di_n bi_n {drive_i[1]}
+vdq_p dq_p bq_p {drive_q[0]}
+vdq_n dq_n bq_n {drive_q[1]}
+"""
+
+
+def deck_if_pair(header, netlist, bias, steer=0.4):
+    """IF pair with both quads steered one way: AC transfer, then 1 GHz compression."""
+    drive = (f"dc {steer / 2:g}", f"dc {-steer / 2:g}")
+    source = ("dc 0 ac 0.5 sin(0 0 1g)", "dc 0 ac -0.5 sin(0 0 1g)")
+    levels = "\n".join(
+        f"alter @vifp[sin] = [ 0 {source_amplitude(dbm) / 2:.6g} 1g ]\n"
+        f"alter @vifn[sin] = [ 0 {-source_amplitude(dbm) / 2:.6g} 1g ]\n"
+        f"tran 5p 2.5n 0 5p\nlinearize\nlet id = i(vcol_p) - i(vcol_n)\n"
+        f"let vb = v(ifb_p) - v(ifb_n)\nwrdata compression_{k}.txt id vb"
+        for k, dbm in enumerate(IF_LEVELS_DBM))
+    return f"""{head("ostmix model block: IF pair with the quads steered", header, netlist)}
+{core_top(bias, drive, drive, source)}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 3 {F_IF:g} {F_IF_SWITCHING:g}
+let id_re = real(i(vcol_p) - i(vcol_n))
+let id_im = imag(i(vcol_p) - i(vcol_n))
+let vb_re = real(v(ifb_p) - v(ifb_n))
+let vb_im = imag(v(ifb_p) - v(ifb_n))
+wrdata if_ac.txt id_re id_im vb_re vb_im
+{levels}
+.endc
+.end
+"""
+
+
+# the whole mixer in place at one LO power, IF small at a tenth of fLO
+
+LO_LEVELS_DBM = (-6, -3, 3)
+
+
+def deck_in_place(header, netlist, plo_dbm, settle=2.5e-9, periods=20):
+    """The mixer between the bench sources and the PA-driver load, as the harness connects it.
+
+    The quads see their own buffers and couplings here, which the ideal drives of the core
+    alone do not give them.
+    """
+    stop = settle + periods / F_LO
+    return f"""* ostmix model block: the mixer in place at LO {plo_dbm:g} dBm
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / "benches" / "harness.sp"}"
+.param plo_dbm={plo_dbm:g} pif_dbm=-30 fif={F_IF_SWITCHING:.12g}
+.option method=gear reltol=1e-4
+.save v(rf_p) v(rf_n)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p {stop:.6g} 0 0.5p
+linearize
+let vd = v(rf_p) - v(rf_n)
+wrdata in_place.txt vd
+.endc
+.end
+"""
+
+
+def deck_conversion(header, netlist):
+    """The conversion bench itself, for the transistor gain at the operating point."""
+    return f"""* ostmix model block: transistor conversion at the operating point
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / "benches" / "conversion.sp"}"
+.end
+"""
+
+
+# runs and records
+
+def run(folder, name, text):
+    """Run one deck in batch mode in its own folder; its printed values, or BlockError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BlockError(f"cannot start ngspice: {error}")
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BlockError(f"{deck}: ngspice exit {done.returncode}, see {name}.log")
+    found = ERROR.search(log)
+    if found:
+        line = log[found.start():].splitlines()[0]
+        raise BlockError(f"{deck}: {line.strip()}")
+    values = {}
+    for key, text in VALUE.findall(log):
+        try:
+            values[key.lower()] = float(text)
+        except ValueError:
+            continue
+    return values
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 2:
+        raise BlockError(f"{path}: no data")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BlockError(f"{path}: no column {', '.join(missing)} in {lines[0].strip()!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise BlockError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in {line.strip()!r}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: NaN or infinite value")
+    return [data[:, header.index(name)] for name in names]
+
+
+def complex_columns(path, scale, pairs):
+    """The scale column and complex columns made of (re, im) name pairs."""
+    names = [scale] + [name for pair in pairs for name in pair]
+    columns = read_columns(path, names)
+    values = [columns[1 + 2 * k] + 1j * columns[2 + 2 * k] for k in range(len(pairs))]
+    return columns[0], values
+
+
+def at_frequency(frequency, values, target):
+    index = int(np.argmin(abs(frequency - target)))
+    if not math.isclose(frequency[index], target, rel_tol=1e-6):
+        raise BlockError(f"no AC point at {target:g} Hz")
+    return values[index]

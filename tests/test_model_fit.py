@@ -1,0 +1,170 @@
+import math
+
+import numpy as np
+import pytest
+
+from ostmix import model_blocks, model_fit
+from ostmix.model_bench import describing_function
+from ostmix.model_fit import FitError
+
+LO_BAND = np.linspace(28e9, 32e9, 17)
+RF_BAND = np.linspace(57e9, 64e9, 29)
+
+
+# LO path sections
+
+def test_drives_give_back_both_sections():
+    drive_i = model_fit.bandpass(LO_BAND, 2.27, 23.6e9, 2.3)
+    drive_q = model_fit.bandpass(LO_BAND, 2.37, 36.9e9, 1.9)
+    result = model_fit.fit_drives(LO_BAND, drive_i, drive_q)
+    for name, value in (("a_i", 2.27), ("f_i", 23.6e9), ("q_i", 2.3), ("a_q", 2.37), ("f_q", 36.9e9), ("q_q", 1.9)):
+        assert result[name] == pytest.approx(value, rel=1e-3), name
+    assert result["phase_fit_deg"] < 0.01
+
+
+def test_drives_fit_the_size_of_the_angle_between_them():
+    drive_i = model_fit.bandpass(LO_BAND, 2.27, 23.6e9, 2.3)
+    drive_q = model_fit.bandpass(LO_BAND, 2.37, 36.9e9, 1.9)
+    swapped = model_fit.fit_drives(LO_BAND, np.conj(drive_i), np.conj(drive_q))
+    assert swapped["i_fit_db"] < 0.01 and swapped["phase_fit_deg"] < 0.1
+
+
+def test_section_is_exact_at_its_centre():
+    assert abs(model_fit.bandpass(np.array([30e9]), 2.0, 30e9, 3.0)[0]) == pytest.approx(2.0)
+    assert np.angle(model_fit.bandpass(np.array([30e9]), 2.0, 30e9, 3.0)[0]) == pytest.approx(0)
+
+
+def test_drives_need_points_and_a_response():
+    drive = model_fit.bandpass(LO_BAND, 1.0, 30e9, 2.0)
+    with pytest.raises(FitError):
+        model_fit.fit_drives(LO_BAND[:3], drive[:3], drive[:3])
+    broken = drive.copy()
+    broken[4] = 0
+    with pytest.raises(FitError):
+        model_fit.fit_drives(LO_BAND, broken, drive)
+
+
+# load tank
+
+def side_impedance(frequency, resistance, centre, quality, load_ohm=50.0, load_farad=20e-15):
+    omega = 2 * np.pi * frequency
+    capacitance = quality / (2 * np.pi * centre * resistance)
+    inductance = resistance / (2 * np.pi * centre * quality)
+    admittance = 1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    return 1 / (admittance + 1 / load_ohm + 1j * omega * load_farad)
+
+
+def test_tank_gives_back_its_resistance_centre_and_quality():
+    result = model_fit.fit_tank(RF_BAND, side_impedance(RF_BAND, 83.0, 62.6e9, 7.8))
+    assert result["r_o"] == pytest.approx(83.0, rel=1e-4)
+    assert result["f_o"] == pytest.approx(62.6e9, rel=1e-5)
+    assert result["q_o"] == pytest.approx(7.8, rel=1e-4)
+
+
+def test_tank_moves_with_its_centre():
+    low = model_fit.fit_tank(RF_BAND, side_impedance(RF_BAND, 83.0, 55.0e9, 7.8))
+    assert low["f_o"] == pytest.approx(55.0e9, rel=1e-5)
+
+
+def test_tank_rejects_a_response_that_is_no_tank():
+    with pytest.raises(FitError):
+        model_fit.fit_tank(RF_BAND, -side_impedance(RF_BAND, 83.0, 62.6e9, 7.8))
+
+
+# input shunts
+
+def test_shunt_of_an_admittance():
+    resistance, capacitance = model_fit.shunt(1e9, 1 / 100 + 2j * math.pi * 1e9 * 0.3e-12, "if")
+    assert resistance == pytest.approx(100)
+    assert capacitance == pytest.approx(0.3e-12)
+    with pytest.raises(FitError):
+        model_fit.shunt(1e9, -0.01 + 0j, "if")
+
+
+# switching
+
+def test_hard_switching_coefficient_is_four_over_pi():
+    assert model_fit.switching_coefficient(1e4, 1e4) == pytest.approx(4 / math.pi, rel=1e-2)
+    assert model_fit.switching_coefficient(1e-3, 1e-3) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_switching_fit_gives_back_v_sw_and_g_sw():
+    drive_i = np.array([0.25, 0.35, 0.7])
+    drive_q = 1.08 * drive_i
+    ratio = [0.9 * model_fit.switching_coefficient(a / 0.3, b / 0.3) for a, b in zip(drive_i, drive_q)]
+    result = model_fit.fit_switching(drive_i, drive_q, ratio)
+    assert result["v_sw"] == pytest.approx(0.3, rel=1e-3)
+    assert result["g_sw"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_switching_fit_needs_three_positive_levels():
+    with pytest.raises(FitError):
+        model_fit.fit_switching([0.2, 0.4], [0.2, 0.4], [0.5, 0.8])
+    with pytest.raises(FitError):
+        model_fit.fit_switching([0.2, 0.3, 0.4], [0.2, 0.3, 0.4], [0.5, 0.0, 0.8])
+
+
+def test_describing_function_of_tanh():
+    assert describing_function(1e-3) == pytest.approx(1e-3, rel=1e-5)
+    assert describing_function(1e4) == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+# tones of a record
+
+def uniform_record(stop, step=0.25e-12):
+    return np.arange(0.0, stop + step / 2, step)
+
+
+def test_tone_amplitude_and_phase():
+    time = uniform_record(1e-9)[:-1]
+    values = 0.3 * np.cos(2 * np.pi * 59e9 * time + 0.4) + 0.1 * np.cos(2 * np.pi * 30e9 * time)
+    amplitude = model_fit.tone(time, values, 59e9)
+    assert abs(amplitude) == pytest.approx(0.3, rel=1e-6)
+    assert np.angle(amplitude) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_tone_rejects_a_part_cycle_and_uneven_steps():
+    time = uniform_record(1e-9)[:-1]
+    with pytest.raises(FitError):
+        model_fit.tone(time, np.cos(2 * np.pi * 59.5e9 * time), 59.25e9)
+    uneven = time.copy()
+    uneven[10] += 0.1e-12
+    with pytest.raises(FitError):
+        model_fit.tone(uneven, np.cos(2 * np.pi * 59e9 * uneven), 59e9)
+
+
+def test_settled_tone_catches_growth_and_truncation():
+    window = 20 / 29.5e9
+    time = uniform_record(0.5e-9 + window)
+    steady = 0.2 * np.cos(2 * np.pi * 61.95e9 * time)
+    assert abs(model_fit.settled_tone(time, steady, 61.95e9, window)) == pytest.approx(0.2, rel=1e-3)
+    growing = steady * (1 + 0.05 * time / window)
+    with pytest.raises(FitError, match="unsettled"):
+        model_fit.settled_tone(time, growing, 61.95e9, window)
+    with pytest.raises(FitError, match="truncated"):
+        model_fit.settled_tone(time[: len(time) // 3], steady[: len(time) // 3], 61.95e9, window)
+
+
+# block records
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(model_blocks.BlockError, match="cannot read"):
+        model_blocks.read_columns(tmp_path / "none.txt", ["time", "id"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time id\n 0.0 1.0\n 1e-12 x\n")
+    with pytest.raises(model_blocks.BlockError, match="not a number"):
+        model_blocks.read_columns(garbled, ["time", "id"])
+    short = tmp_path / "short.txt"
+    short.write_text(" time id\n 0.0 1.0\n 1e-12\n")
+    with pytest.raises(model_blocks.BlockError, match="columns"):
+        model_blocks.read_columns(short, ["time", "id"])
+    missing = tmp_path / "missing.txt"
+    missing.write_text(" time vd\n 0.0 1.0\n")
+    with pytest.raises(model_blocks.BlockError, match="no column id"):
+        model_blocks.read_columns(missing, ["time", "id"])
+
+
+def test_top_instances_tie_gnd_to_ground():
+    lines = model_blocks.top_instances()
+    assert any(line.startswith("xcore ") for line in lines)
+    assert all(" gnd" not in f" {line} " for line in lines)
