@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png build unit signoff check conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot clean
+.PHONY: help tables probes layout layout-png build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot clean
 
 help:
 	@echo "make build             remake the fT tables, stress probes and core layout, and compare"
@@ -21,6 +21,7 @@ help:
 	@echo "make stress-lo3        stress at LO +3 dBm, slow_cold, 3.6 V"
 	@echo "make settle-16ns       one 16 ns conversion run for the bias drift"
 	@echo "make layout-png        remake the layout picture in doc/"
+	@echo "make datasheet         model sweeps, plots and results table of the last signoff run, into doc/"
 	@echo "make clean             remove build/"
 
 # generated files, remade from source and compared with the committed copies
@@ -60,6 +61,27 @@ signoff:
 
 # the test command of the README
 check: build unit signoff
+
+# The datasheet's generated parts, from the last signoff run of both configurations: the model
+# sweeps at each corner from that run's fitted parameters, then the plots and the results table.
+DATASHEET_CORNERS := tt slow_cold fast_hot
+DATASHEET_VALUES := build/signoff/ostmix/spec/values.csv build/signoff/ostmix_core/spec/values.csv
+DATASHEET_PARAMS := $(foreach corner,$(DATASHEET_CORNERS),build/signoff/ostmix/spec/model/$(corner)/model_params.json)
+datasheet: model
+	@for file in $(DATASHEET_VALUES) $(DATASHEET_PARAMS); do \
+	  test -f $$file || { echo "datasheet: $$file is missing, run make signoff first" >&2; exit 1; }; \
+	done
+	for corner in $(DATASHEET_CORNERS); do \
+	  $(PYTHON) -m ostmix.model_sim sweeps --params build/signoff/ostmix/spec/model/$$corner/model_params.json \
+	    --osdi build/model/ostmix.osdi --out build/datasheet/$$corner || exit 1; \
+	done
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	written=$$(date -u -r build/signoff/ostmix/spec/values.csv +%Y-%m-%d) && \
+	written_core=$$(date -u -r build/signoff/ostmix_core/spec/values.csv +%Y-%m-%d) && \
+	run="commit $$commit, values written $$written (ostmix) and $$written_core (ostmix_core)" && \
+	$(PYTHON) -m ostmix.datasheet plots build/datasheet --run "$$run" --out doc && \
+	$(PYTHON) -m ostmix.datasheet table signoff/ostmix.toml signoff/ostmix_core.toml --run "$$run" \
+	  --out doc/datasheet_table.rst
 
 # the main job: the conversion bench at typical
 conversion:
