@@ -133,7 +133,7 @@ def main():
 
     values = blocks.run(folder / "at_rest", "ac", blocks.deck_ac(header, netlist))
     rest = at_rest(folder / "at_rest")
-    blocks.run(folder / "if_pair", "if_pair", blocks.deck_if_pair(header, netlist, values))
+    blocks.run(folder / "if_pair", "if_pair", blocks.deck_if_pair(header, netlist))
     pair = if_pair(folder / "if_pair")
 
     def folder_of(plo_dbm):

@@ -100,11 +100,7 @@ set wr_vecnames
 op
 let supply_a = -i(vsup)
 let iref_v = v(iref)
-let ilo_p_v = v(ilo_p)
-let ilo_n_v = v(ilo_n)
-let qlo_p_v = v(qlo_p)
-let qlo_n_v = v(qlo_n)
-print supply_a iref_v ilo_p_v ilo_n_v qlo_p_v qlo_n_v
+print supply_a iref_v
 
 alter @vlo[acmag] = 1
 ac lin {lo_points} {lo_start:g} {lo_stop:g}
@@ -141,7 +137,7 @@ wrdata if_ac.txt if_re if_im iif_re iif_im ifb_re ifb_im
 """
 
 
-# the IF pair and both quads with the LO ports driven from sources at their resting bias
+# the IF pair and both quads, with the quads steered by sources in series with their bias feeds
 
 IF_LEVELS_DBM = (-30, -15, -10, -5)
 
@@ -151,11 +147,11 @@ def source_amplitude(dbm):
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10))
 
 
-def core_top(bias, drive_i, drive_q, if_source):
+def core_top(drive_i, drive_q, if_source):
     """Ladder, IF input and core, with out_p and out_n held at vcc through ammeters.
 
-    drive_i and drive_q are the source values added to each quad base's resting bias, as
-    (p, n) texts, and if_source is the (p, n) texts of the IF source, 50 ohm a side.
+    drive_i and drive_q are the source values added to each quad base's bias, as (p, n)
+    texts, and if_source is the (p, n) texts of the IF source, 50 ohm a side.
     """
     renames = {("xcore", "out_p"): "col_p", ("xcore", "out_n"): "col_n",
                ("xcore", "ilo_p"): "di_p", ("xcore", "ilo_n"): "di_n",
@@ -171,19 +167,15 @@ rifn ifs_n if_n 50
 vcol_p vcc col_p dc 0
 vcol_n vcc col_n dc 0
 
-* quad bases at their resting bias plus the drive
-vbi_p bi_p 0 dc {bias["ilo_p_v"]:.6f}
-vbi_n bi_n 0 dc {bias["ilo_n_v"]:.6f}
-vbq_p bq_p 0 dc {bias["qlo_p_v"]:.6f}
-vbq_n bq_n 0 dc {bias["qlo_n_v"]:.6f}
-vdi_p di_p bi_p {drive_i[0]}
-vdi_n di_n bi_n {drive_i[1]}
-vdq_p dq_p bq_p {drive_q[0]}
-vdq_n dq_n bq_n {drive_q[1]}
+* quad bases fed from the ladder as in the mixer, with the drive in series
+vdi_p di_p ilo_p {drive_i[0]}
+vdi_n di_n ilo_n {drive_i[1]}
+vdq_p dq_p qlo_p {drive_q[0]}
+vdq_n dq_n qlo_n {drive_q[1]}
 """
 
 
-def deck_if_pair(header, netlist, bias, steer=0.4):
+def deck_if_pair(header, netlist, steer=0.4):
     """IF pair with both quads steered one way: AC transfer, then 1 GHz compression."""
     drive = (f"dc {steer / 2:g}", f"dc {-steer / 2:g}")
     source = ("dc 0 ac 0.5 sin(0 0 1g)", "dc 0 ac -0.5 sin(0 0 1g)")
@@ -194,7 +186,7 @@ def deck_if_pair(header, netlist, bias, steer=0.4):
         f"let vb = v(ifb_p) - v(ifb_n)\nwrdata compression_{k}.txt id vb"
         for k, dbm in enumerate(IF_LEVELS_DBM))
     return f"""{head("ostmix model block: IF pair with the quads steered", header, netlist)}
-{core_top(bias, drive, drive, source)}
+{core_top(drive, drive, source)}
 .control
 set wr_singlescale
 set wr_vecnames
