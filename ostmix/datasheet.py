@@ -13,7 +13,6 @@ import numpy as np
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BAND_GHZ = (57.0, 64.0)
-LO_WITHIN_DB = 1.0
 LO_MARK_DBM = 0.0
 FIT_SPAN_DB = 10.0
 FIGURE_INCHES = (6.4, 4.0)
@@ -382,32 +381,31 @@ def read_sweep(path, columns):
     return {name: data[:, index] for index, name in enumerate(columns)}
 
 
-def gain_ripple(sweep, path):
-    frequency, gain = sweep["rf_ghz"], sweep["gain_db"]
-    low, high = BAND_GHZ
-    if frequency[0] > low or frequency[-1] < high:
-        raise DatasheetError(f"{path}: the sweep covers {frequency[0]:g} to {frequency[-1]:g} GHz, "
-                             f"not {low:g} to {high:g} GHz")
-    inside = (frequency >= low) & (frequency <= high)
-    return float(np.max(gain[inside]) - np.min(gain[inside]))
-
-
-def lo_within(sweep):
-    """Lowest LO power below the gain's peak from which the gain stays within 1 dB of it.
-
-    Returns the power and whether the sweep already starts within 1 dB, in which case the
-    power is the sweep's first point and the true figure lies at or below it."""
-    power, gain = sweep["lo_dbm"], sweep["gain_db"]
-    peak = int(np.argmax(gain))
-    threshold = gain[peak] - LO_WITHIN_DB
-    index = peak
-    while index > 0 and gain[index - 1] >= threshold:
-        index -= 1
-    if index == 0:
-        return float(power[0]), True
-    below, above = index - 1, index
-    fraction = (threshold - gain[below]) / (gain[above] - gain[below])
-    return float(power[below] + fraction * (power[above] - power[below])), False
+def read_figures(path, names):
+    """The model figures that model_sim wrote beside its sweeps, so both use one definition."""
+    try:
+        with open(path) as handle:
+            text = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    figures = {}
+    for number, line in enumerate(text, 1):
+        if not line.strip() or line.lstrip().startswith("#") or line.strip() == "name,value":
+            continue
+        words = [word.strip() for word in line.split(",")]
+        if len(words) != 2:
+            raise DatasheetError(f"{path}:{number}: expected 'name,value', got {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: {words[0]} {words[1]!r} is not a number")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {words[0]} {words[1]!r} is not finite")
+        figures[words[0]] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return figures
 
 
 def third_order_intercept(sweep, path):
@@ -443,11 +441,10 @@ def read_sweeps(directory, corners):
         band = read_sweep(band_path, ["rf_ghz", "gain_db"])
         lo = read_sweep(lo_path, ["lo_dbm", "gain_db"])
         two_tone = read_sweep(two_tone_path, ["if_dbm", "fund_dbm", "im3_dbm"])
-        lo_dbm, lo_at_start = lo_within(lo)
+        figures = read_figures(os.path.join(folder, "figures.csv"), ["gain_ripple_db", "lo_1db_dbm"])
         sweeps[corner] = {
             "band": band, "lo": lo, "two_tone": two_tone,
-            "ripple_db": gain_ripple(band, band_path),
-            "lo_dbm": lo_dbm, "lo_at_start": lo_at_start,
+            "ripple_db": figures["gain_ripple_db"], "lo_dbm": figures["lo_1db_dbm"],
             "intercept": third_order_intercept(two_tone, two_tone_path),
         }
     return sweeps
@@ -516,16 +513,12 @@ def model_include(sweeps, run, command):
     lo = first["lo"]["lo_dbm"]
     two_tone = first["two_tone"]["if_dbm"]
 
-    def lo_text(sweep):
-        text = f"{sweep['lo_dbm']:.1f} dBm"
-        return f"{text} or less (the sweep's lowest point)" if sweep["lo_at_start"] else text
-
     intercept = first["intercept"]
     rows = [
         [f"Gain variation, RF {BAND_GHZ[0]:g} to {BAND_GHZ[1]:g} GHz"]
         + [f"{sweeps[corner]['ripple_db']:.2f} dB" for corner in corners],
-        ["LO power for gain within 1 dB of the sweep's peak"]
-        + [lo_text(sweeps[corner]) for corner in corners],
+        ["LO power for gain within 1 dB of its peak"]
+        + [f"{sweeps[corner]['lo_dbm']:.1f} dBm" for corner in corners],
         [f"OIP3, lines through IF {intercept['fit_low']:g} to {intercept['fit_high']:g} dBm per tone"]
         + [f"{sweeps[corner]['intercept']['oip3_dbm']:.1f} dBm" for corner in corners],
     ]

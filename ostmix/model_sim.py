@@ -34,8 +34,6 @@ LOAD_OHM = 100.0
 BAND_LO_HZ = [28.0e9 + 0.5e9 * k for k in range(8)]
 LO_SWEEP_DBM = list(range(-12, 11))
 TWO_TONE_IF_DBM = list(range(-40, -9, 5))
-IM3_SLOPE = 3.0
-IM3_SLOPE_TOLERANCE = 0.3
 
 # log lines that void a run: the sign-off's error lines, and warnings that matter for the model
 ERROR = re.compile(
@@ -303,25 +301,6 @@ def lo_1db_dbm(rows, limit=None):
     raise ModelError(f"the gain stays more than 1 dB under its peak up to LO {levels[-1]:g} dBm")
 
 
-def oip3_dbm(rows):
-    """Output third-order intercept from the two lowest levels, once IM3 rises at about 3 dB/dB."""
-    if len(rows) < 2:
-        raise ModelError("a two-tone sweep needs at least two levels")
-    rows = sorted(rows)
-    for row in rows:
-        if not all(math.isfinite(value) for value in row):
-            raise ModelError(f"two-tone row {row} is not finite")
-    (level_0, fund_0, im3_0), (level_1, fund_1, im3_1) = rows[:2]
-    if level_1 <= level_0:
-        raise ModelError(f"two-tone levels repeat: {level_0:g} dBm")
-    slope = (im3_1 - im3_0) / (level_1 - level_0)
-    if abs(slope - IM3_SLOPE) > IM3_SLOPE_TOLERANCE:
-        raise ModelError(
-            f"IM3 rises {slope:.2f} dB/dB from IF {level_0:g} to {level_1:g} dBm, not about 3, "
-            "so the lowest levels do not give an intercept")
-    return fund_0 + (fund_0 - im3_0) / 2.0
-
-
 # command line
 
 def write_table(path, command, header, rows):
@@ -329,7 +308,7 @@ def write_table(path, command, header, rows):
         handle.write(f"# written by: {command}\n")
         handle.write(header + "\n")
         for row in rows:
-            handle.write(",".join(f"{value:.4f}" for value in row) + "\n")
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.4f}" for value in row) + "\n")
 
 
 def sweeps(arguments, command):
@@ -350,12 +329,13 @@ def sweeps(arguments, command):
     figures, failures = {}, []
     for name, figure in [("gain_ripple_db", lambda: gain_ripple_db(tables["band"])),
                          ("lo_1db_dbm", lambda: lo_1db_dbm(tables["lo"], limit)),
-                         ("oip3_dbm", lambda: oip3_dbm(tables["two_tone"])),
                          ("gain_db", lambda: centre_gain(tables["band"]))]:
         try:
             figures[name] = figure()
         except ModelError as error:
             failures.append(f"{name}: {error}")
+    write_table(os.path.join(arguments.out, "figures.csv"), command, "name,value",
+                [(name, value) for name, value in figures.items()])
     return figures, failures
 
 

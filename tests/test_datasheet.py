@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostmix.datasheet import Configuration, Row, lo_within, main, third_order_intercept
+from ostmix.datasheet import Configuration, Row, main, third_order_intercept
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 TABLE = ["table", "signoff/mixer.toml", "signoff/core.toml", "--values", "runs",
@@ -163,8 +163,7 @@ def test_plots_and_model_figures(case, capsys):
     assert cells(text) == [
         ["figure", "tt", "slow_cold", "fast_hot"],
         ["Gain variation, RF 57 to 64 GHz", "2.00 dB", "1.50 dB", "2.50 dB"],
-        ["LO power for gain within 1 dB of the sweep's peak",
-         "-1.5 dBm", "-12.0 dBm or less (the sweep's lowest point)", "-5.0 dBm"],
+        ["LO power for gain within 1 dB of its peak", "-1.5 dBm", "-9.0 dBm", "-5.0 dBm"],
         ["OIP3, lines through IF -40 to -30 dBm per tone", "0.0 dBm", "2.0 dBm", "-1.0 dBm"],
     ]
     for name in ("model_band.png", "model_lo.png", "model_two_tone.png"):
@@ -180,22 +179,14 @@ def test_intercept_from_exact_lines():
     assert intercept["oip3_dbm"] == pytest.approx(-2.0)
 
 
-def test_lo_power_walks_down_from_the_peak():
-    # The gain is within 1 dB at -12 dBm too, but the dip at -10 dBm separates it from the peak.
-    sweep = {"lo_dbm": np.array([-12.0, -10.0, -8.0, -6.0, -4.0]),
-             "gain_db": np.array([7.5, 5.0, 7.2, 8.0, 7.8])}
-    assert lo_within(sweep) == (pytest.approx(-10.0 + 2.0 * 2.0 / 2.2), False)
-    sweep["gain_db"] = sweep["gain_db"][::-1]
-    sweep["lo_dbm"] = np.array([-12.0, -10.0, -8.0, -6.0, -4.0])
-    assert lo_within(sweep) == (pytest.approx(-12.0), True)
-
-
 @pytest.mark.parametrize("change, message", [
     (("sweeps/fast_hot/lo.csv", None, None), "cannot read sweeps/fast_hot/lo.csv"),
     (("sweeps/tt/band.csv", "rf_ghz,gain_db", "rf_ghz,gain"), "sweeps/tt/band.csv:2: no gain_db column"),
     (("sweeps/slow_cold/two_tone.csv", "-35,-27,-85", "-35,-27,n/a"),
      "sweeps/slow_cold/two_tone.csv:4: im3_dbm 'n/a' is not a number"),
-    (("sweeps/tt/band.csv", "64,5.6\n65,1\n", ""), "sweeps/tt/band.csv: the sweep covers 56 to 63 GHz"),
+    (("sweeps/tt/figures.csv", "lo_1db_dbm,-1.5\n", ""), "sweeps/tt/figures.csv: no lo_1db_dbm"),
+    (("sweeps/fast_hot/figures.csv", "gain_ripple_db,2.5", "gain_ripple_db,wide"),
+     "sweeps/fast_hot/figures.csv:3: gain_ripple_db 'wide' is not a number"),
     (("sweeps/tt/two_tone.csv", "-40,-32.5,-97.5", "-40,-32.5,-70"), "sweeps/tt/two_tone.csv: slopes"),
     (("sweeps/tt/lo.csv", "-12,-2\n", "-12,-2,4\n"), "sweeps/tt/lo.csv:3: 3 columns, the header has 2"),
 ])

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ostmix import model_sim
-from ostmix.model_sim import ModelError, gain_ripple_db, lo_1db_dbm, model_card, oip3_dbm
+from ostmix.model_sim import ModelError, gain_ripple_db, lo_1db_dbm, model_card
 from ostmix.spectrum import amplitude_of_dbm
 
 ROOT = Path(__file__).parent.parent
@@ -68,6 +68,13 @@ def test_lo_power_for_1db_is_interpolated():
     assert lo_1db_dbm(sweep) == pytest.approx(-3.2)
 
 
+def test_lo_power_for_1db_against_the_hard_switching_limit():
+    # still rising at the sweep's end, so the peak is the limit of 6.5 dB, and 5.5 dB is met at -3.375 dBm
+    sweep = [(-6.0, 0.0), (-5.0, 3.0), (-4.0, 5.0), (-3.0, 5.8), (-2.0, 6.1)]
+    assert lo_1db_dbm(sweep, limit=6.5) == pytest.approx(-3.375)
+    assert lo_1db_dbm(sweep, limit=5.0) == pytest.approx(-4.0 + 0.1 / 0.8)
+
+
 @pytest.mark.parametrize("sweep, message", [
     ([(-6.0, 0.0), (-5.0, 3.0), (-4.0, 5.0), (-3.0, 5.8), (-2.0, 6.1)], "still rises at LO -2 dBm"),
     ([(-6.0, 5.5), (-5.0, 6.0), (-4.0, 6.2), (-3.0, 6.1)], "already within 1 dB"),
@@ -77,33 +84,6 @@ def test_lo_power_for_1db_is_interpolated():
 def test_lo_power_for_1db_fails_when_undecided(sweep, message):
     with pytest.raises(ModelError, match=message):
         lo_1db_dbm(sweep)
-
-
-def two_tone_rows(oip3, gain, levels, im3_slope=3.0):
-    """Levels, tone and IM3 powers of a mixer with a known intercept, compressing above -20 dBm."""
-    rows = []
-    for level in levels:
-        squeeze = max(0.0, level + 20.0) * 0.3
-        fund = level + gain - squeeze
-        im3 = 3.0 * (levels[0] + gain) - 2.0 * oip3 + im3_slope * (level - levels[0])
-        rows.append((level, fund, im3))
-    return rows
-
-
-def test_oip3_from_the_lowest_levels():
-    rows = two_tone_rows(oip3=10.0, gain=7.0, levels=[-40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0])
-    assert oip3_dbm(rows) == pytest.approx(10.0)
-    assert oip3_dbm(list(reversed(rows))) == pytest.approx(10.0)
-
-
-@pytest.mark.parametrize("rows, message", [
-    (two_tone_rows(10.0, 7.0, [-40.0, -35.0, -30.0], im3_slope=2.0), "rises 2.00 dB/dB"),
-    ([(-40.0, -33.0, -math.inf), (-35.0, -28.0, -100.0)], "not finite"),
-    ([(-40.0, -33.0, -99.0)], "at least two levels"),
-])
-def test_oip3_fails_without_a_third_order_slope(rows, message):
-    with pytest.raises(ModelError, match=message):
-        oip3_dbm(rows)
 
 
 def test_two_tone_products_are_read_at_their_own_bins(tmp_path):
