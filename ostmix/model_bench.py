@@ -62,6 +62,9 @@ def at_rest(folder):
         "lo_impedance": lo_impedance,
         "drive_i": abs(blocks.at_frequency(frequency, drive_i / lo, blocks.F_LO)),
         "drive_q": abs(blocks.at_frequency(frequency, drive_q / lo, blocks.F_LO)),
+        "angle": float(abs(np.angle(fit.bandpass(np.array([blocks.F_LO]), drives["a_i"], drives["f_i"], drives["q_i"])[0]
+                                    / fit.bandpass(np.array([blocks.F_LO]), drives["a_q"], drives["f_q"], drives["q_q"])[0],
+                                    deg=True))),
         "side": (frequency_rf, side),
         "fit_db": {"lo_i_fit_db": drives["i_fit_db"], "lo_q_fit_db": drives["q_fit_db"],
                    "lo_phase_fit_deg": drives["phase_fit_deg"], "load_fit_db": tank["rms_db"]},
@@ -110,7 +113,8 @@ def switching(folder_of, rest, pair):
         port = lo_port_amplitude(rest["lo_impedance"], plo_dbm)
         drives_i.append(rest["drive_i"] * port)
         drives_q.append(rest["drive_q"] * port)
-    result = fit.fit_switching(drives_i, drives_q, ratios)
+    # the angle of the model's own sections, so that the model converts as the fit assumed
+    result = fit.fit_switching(drives_i, drives_q, ratios, rest["angle"])
     return {"v_sw": result["v_sw"], "g_sw": result["g_sw"], "switching_fit_db": result["rms_db"]}
 
 
@@ -153,8 +157,12 @@ def main():
     band = model_sim.band(runs, params, osdi)
     sweep = model_sim.lo_sweep(runs, params, osdi)
     limit = model_sim.switching_limit(runs, params, osdi)
-    figures = {"gain_db": gain, "gain_ripple_db": model_sim.gain_ripple_db(band),
-               "lo_1db_dbm": model_sim.lo_1db_dbm(sweep, limit)}
+    figures = {"gain_db": gain, "gain_ripple_db": model_sim.gain_ripple_db(band)}
+    # An LO sweep with no peak to judge leaves the stretch row unmeasured, not the others.
+    try:
+        figures["lo_1db_dbm"] = model_sim.lo_1db_dbm(sweep, limit)
+    except model_sim.ModelError as error:
+        print(f"ostmix.model_bench: lo_1db_dbm not measured: {error}", file=sys.stderr)
     figures |= rest["fit_db"] | {"compression_fit_db": pair["compression_fit_db"],
                                  "switching_fit_db": quads["switching_fit_db"]}
 

@@ -102,15 +102,16 @@ def fit_tank(frequency, side_impedance, load_ohm=50.0, load_farad=20e-15):
 
 # quads: 2fLO coefficient of the product of two tanh switches
 
-def switching_coefficient(x_i, x_q, points=512):
-    """Amplitude of the 2 theta harmonic of tanh(x_i cos theta) tanh(x_q sin theta)."""
+def switching_coefficient(x_i, x_q, angle=90.0, points=512):
+    """Amplitude of the 2 theta harmonic of tanh(x_i cos theta) tanh(x_q cos(theta - angle))."""
     theta = 2 * math.pi * np.arange(points) / points
-    product = np.tanh(x_i * np.cos(theta)) * np.tanh(x_q * np.sin(theta))
+    product = np.tanh(x_i * np.cos(theta)) * np.tanh(x_q * np.cos(theta - math.radians(angle)))
     return float(2 * abs(np.fft.rfft(product)[2]) / points)
 
 
-def fit_switching(amplitude_i, amplitude_q, ratio):
-    """v_sw and g_sw so that g_sw c2(A_i/v_sw, A_q/v_sw) matches each drive's conversion ratio."""
+def fit_switching(amplitude_i, amplitude_q, ratio, angle=90.0):
+    """v_sw and g_sw so that g_sw c2(A_i/v_sw, A_q/v_sw) matches each drive's conversion ratio,
+    with the drives the given angle apart."""
     amplitude_i = np.asarray(amplitude_i, dtype=float)
     amplitude_q = np.asarray(amplitude_q, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
@@ -120,7 +121,7 @@ def fit_switching(amplitude_i, amplitude_q, ratio):
         raise FitError("a conversion ratio is not positive")
 
     def model(p):
-        return p[1] * np.array([switching_coefficient(a / p[0], b / p[0])
+        return p[1] * np.array([switching_coefficient(a / p[0], b / p[0], angle)
                                 for a, b in zip(amplitude_i, amplitude_q)])
 
     def residual(p):
