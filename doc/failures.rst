@@ -234,3 +234,71 @@ Wiring capacitance of the first extracted core
     -62.5 dBm. The load was tuned for about 5 fF of wire in the core, so the band sits low. The
     out and m nets are still above 15 fF to ground, and the Metal5 bars across the I quad and
     the long m spines are the largest pieces left.
+
+Model fitted from drive magnitudes alone
+----------------------------------------
+
+The first fit of the model (model bench at tt) gave 7.95 dB of fitted conversion on the blocks
+but -0.92 dB from the model, 8.5 dB under the extracted transistors' 7.61 dB. Its LO sweep
+peaked at -4 dBm and fell above it, and with hard switching the gain dropped to -9.6 dB. The I
+and Q sections had each been fitted to the magnitude of its drive alone, with a bandpass on I
+and a lowpass on Q. The fits were good to 0.002 dB, but they left the two drives only 6 degrees
+apart at fLO, where the hybrid puts them 84 degrees apart. The product of two switches in phase
+has no 2fLO term. Both drives are now bandpass sections, fitted together on both magnitudes and
+on the angle between them. The angle comes within 1.6 degrees and the magnitudes within
+0.04 dB over 28 to 32 GHz, and the same run then gave 7.95 dB from the model.
+
+Quads driven from ideal sources
+-------------------------------
+
+The first switching block drove the core's quad bases from ideal quadrature sources at the
+drive that the whole mixer puts on them at LO 0 dBm (492 and 534 mV, measured in the mixer's own
+transient), with the ladder, the IF input and the load as in the mixer. It gave -24.1 dBm at
+60 GHz where the mixer gives -22.45 dBm, and lost only 0.8 dB for 3 dB less drive where the
+mixer loses 2.3 dB. The bond wire, the buffers' sinks on nbias and the IF frequency were each
+put back in turn and changed nothing. The base drive was the same, so the difference lies in
+what the bases see beyond their drive: the buffers' tanks and couplings against the ideal
+sources' short. The block is now the mixer in place at LO -6, -3 and +3 dBm, with the IF at a
+tenth of fLO so that 0.68 ns holds whole cycles of every product, and the model's conversion
+against LO drive is fitted to those runs.
+
+The same runs show that two tanh switches do not follow the quads well. The conversion rises by
+1.6 dB from LO -6 to -3 dBm and by another 3.9 dB to +3 dBm, and it goes above the 4/pi of
+hard switching against the statically steered current, so the fitted g_sw comes out near 1.4.
+The switching fit misses by 0.6 dB rms (switching_fit_db), and the model's LO sweep above
++3 dBm is an extrapolation.
+
+IF-pair transfer at DC
+----------------------
+
+The first IF-pair block swept a DC offset at the pair's bases with the quads steered, to fit
+a tanh. The pair has split sinks with 45 pF between its emitters, so at DC its differential
+transconductance is 1.8 mS, against 109 mS at 1 GHz, and the transfer curved upwards. The
+compression is now fitted to the pair's 1 GHz output at IF -30, -15, -10 and -5 dBm (a
+describing function of tanh), and the steered transconductance is taken from AC at 1 GHz.
+
+IF source level in the block runs
+---------------------------------
+
+The block decks first set the IF source from 8 x 50 ohm x P instead of 8 x 100 ohm x P for the
+100 ohm differential source, so each switching run was driven 3 dB below IF -30 dBm while the
+composition assumed -30 dBm. The first composed gain came out 3 dB low. The level now follows
+sources.sp.
+
+Operating point with forced base bias at fast_hot
+-------------------------------------------------
+
+The IF-pair block first held the quad bases at the resting voltages of the whole mixer with
+ideal sources. At fast_hot (3.6 V, 85 C) ngspice found no operating point (gmin and source
+stepping failed, then the transient start). The bases are now fed from the ladder as in the
+mixer, with the steering in series.
+
+Load faults that the band does not see
+--------------------------------------
+
+The first planted model fault left the load coils at 41 pH, the value before the wire estimates
+and the extraction. The model tracked it (f_o 51.8 GHz at tt, 0.15 dB from the transistors), but
+the gain variation over 57 to 64 GHz came out 2.89, 2.80 and 2.62 dB at tt, slow_cold and
+fast_hot, under the 3 dB limit. The PA driver's 50 ohm a side loads the tank to a Q near 3, so a
+detuned tank spreads about 3 dB at most across the band. Swapping the two buffers' coils (500p on
+I, 400p on Q) moved the variation from 0.86 to 0.92 dB. Neither is kept as the planted fault.

@@ -9,7 +9,7 @@ module ostmix_va(vcc, gnd, if_p, if_n, lo, rf_p, rf_n, iref);
 
     // IF port and pair
     parameter real r_if = 100 from (0:inf);
-    parameter real c_if = 0.2e-12 from (0:inf);
+    parameter real c_if = 0.2e-12 from [0:inf);
     parameter real a_if = 1.0 from (0:inf);
     parameter real gm_if = 0.1 from (0:inf);
     parameter real v_c = 0.15 from (0:inf);
@@ -18,7 +18,7 @@ module ostmix_va(vcc, gnd, if_p, if_n, lo, rf_p, rf_n, iref);
 
     // LO port and quad drives
     parameter real r_lo = 50 from (0:inf);
-    parameter real c_lo = 0.1e-12 from (0:inf);
+    parameter real c_lo = 0.1e-12 from [0:inf);
     parameter real a_i = 1.6 from (0:inf);
     parameter real f_i = 29.5e9 from (0:inf);
     parameter real q_i = 3 from (0:inf);

@@ -53,8 +53,11 @@ def at_rest(folder):
     r_if, c_if = fit.shunt(blocks.F_IF, 1 / if_impedance, "if")
     a_if = abs(blocks.at_frequency(frequency_if, base / port, blocks.F_IF))
 
-    if c_lo <= 0 or c_if <= 0:
-        raise fit.FitError(f"an input is inductive (c_lo {c_lo:g} F, c_if {c_if:g} F), which the model's shunt can't follow")
+    # The model's inputs are shunt R and C, so an inductive input keeps its conductance alone.
+    for name, value in (("c_lo", c_lo), ("c_if", c_if)):
+        if value < 0:
+            print(f"ostmix.model_bench: {name} fitted as {value:.3g} F, inductive, so the model takes 0", file=sys.stderr)
+    c_lo, c_if = max(c_lo, 0.0), max(c_if, 0.0)
     return {
         "params": {"r_lo": r_lo, "c_lo": c_lo, "r_if": r_if, "c_if": c_if, "a_if": a_if,
                    **{name: drives[name] for name in ("a_i", "f_i", "q_i", "a_q", "f_q", "q_q")},

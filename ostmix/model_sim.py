@@ -21,6 +21,7 @@ PARAMETERS = (
     "v_sw", "g_sw", "r_o", "f_o", "q_o", "i_vcc", "r_iref",
 )
 SIGNED = {"v_os", "i_sw_os"}
+NON_NEGATIVE = {"c_if", "c_lo"}
 
 VDD = 3.3
 F_IF = 1e9
@@ -66,7 +67,9 @@ def model_card(params):
         value = float(value)
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite: {value}")
-        if name not in SIGNED and value <= 0.0:
+        if name in NON_NEGATIVE and value < 0.0:
+            raise ModelError(f"{name} must not be negative, not {value:g}")
+        if name not in SIGNED | NON_NEGATIVE and value <= 0.0:
             raise ModelError(f"{name} must be positive, not {value:g}")
         words.append(f"{name}={value!r}")
 

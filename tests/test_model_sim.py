@@ -41,6 +41,7 @@ def test_offsets_may_be_negative():
     ({"f_o": math.inf}, "f_o is not finite"),
     ({"v_sw": -0.2}, "v_sw must be positive"),
     ({"q_o": 0.0}, "q_o must be positive"),
+    ({"c_lo": -1e-15}, "c_lo must not be negative"),
     ({"g_sw": "0.7"}, "g_sw is not a number"),
 ])
 def test_card_rejects_bad_parameters(change, message):
