@@ -293,12 +293,23 @@ ideal sources. At fast_hot (3.6 V, 85 C) ngspice found no operating point (gmin 
 stepping failed, then the transient start). The bases are now fed from the ladder as in the
 mixer, with the steering in series.
 
-Load faults that the band does not see
---------------------------------------
+Planted model faults that the band does not see
+------------------------------------------------
 
 The first planted model fault left the load coils at 41 pH, the value before the wire estimates
 and the extraction. The model tracked it (f_o 51.8 GHz at tt, 0.15 dB from the transistors), but
 the gain variation over 57 to 64 GHz came out 2.89, 2.80 and 2.62 dB at tt, slow_cold and
 fast_hot, under the 3 dB limit. The PA driver's 50 ohm a side loads the tank to a Q near 3, so a
-detuned tank spreads about 3 dB at most across the band. Swapping the two buffers' coils (500p on
-I, 400p on Q) moved the variation from 0.86 to 0.92 dB. Neither is kept as the planted fault.
+detuned tank spreads about 3 dB at most across the band, and a 0.1 pF output coupling in place
+of 1 pF (AC of the load alone) spread it by only 1.09 dB. Slips in the LO path move the I and Q
+drives in opposite directions across 28 to 32 GHz, and their product stays within 1.6 dB
+(AC of the whole mixer at rest with either buffer's coil off by ten, or 200p on I). Model bench
+runs at tt gave a variation of 0.92 dB with the two buffers' coils swapped, 1.53 dB with the
+q_p termination at 1.77 kohm, 0.72 dB with the q_n arm coil at 34.6 pH, and 1.39 dB with the I
+buffer's coil at 40 pH.
+
+The last of these is kept as the planted fault (tests/faults/lobuf_tank_value.patch), because
+the I and Q drives end up 167 to 178 degrees apart, where the mixer gives -9.56 dB and the model
+-6.36 dB. model_agreement catches it at 3.19 dB. With the Q buffer's coil at 50 pH the LO input
+turned slightly inductive (-5.8 fF), and the model bench stopped because the model's input is a
+shunt R and C. It now keeps the conductance alone and says so.

@@ -11,6 +11,8 @@ import tomllib
 
 import numpy as np
 
+from ostmix import spectrum
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BAND_GHZ = (57.0, 64.0)
 LO_MARK_DBM = 0.0
@@ -384,24 +386,9 @@ def read_sweep(path, columns):
 def read_figures(path, names):
     """The model figures that model_sim wrote beside its sweeps, so both use one definition."""
     try:
-        with open(path) as handle:
-            text = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
-    figures = {}
-    for number, line in enumerate(text, 1):
-        if not line.strip() or line.lstrip().startswith("#") or line.strip() == "name,value":
-            continue
-        words = [word.strip() for word in line.split(",")]
-        if len(words) != 2:
-            raise DatasheetError(f"{path}:{number}: expected 'name,value', got {line.strip()!r}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: {words[0]} {words[1]!r} is not a number")
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: {words[0]} {words[1]!r} is not finite")
-        figures[words[0]] = value
+        figures = spectrum.read_pairs(path)
+    except spectrum.MeasurementError as error:
+        raise DatasheetError(str(error))
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
@@ -441,7 +428,7 @@ def read_sweeps(directory, corners):
         band = read_sweep(band_path, ["rf_ghz", "gain_db"])
         lo = read_sweep(lo_path, ["lo_dbm", "gain_db"])
         two_tone = read_sweep(two_tone_path, ["if_dbm", "fund_dbm", "im3_dbm"])
-        figures = read_figures(os.path.join(folder, "figures.csv"), ["gain_ripple_db", "lo_1db_dbm"])
+        figures = read_figures(os.path.join(folder, "figures.txt"), ["gain_ripple_db", "lo_1db_dbm"])
         sweeps[corner] = {
             "band": band, "lo": lo, "two_tone": two_tone,
             "ripple_db": figures["gain_ripple_db"], "lo_dbm": figures["lo_1db_dbm"],

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ostmix import spectrum
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "ostmix.sp"
 
@@ -124,7 +126,7 @@ alter @iload[acmag] = 0
 
 alter @vifp[acmag] = 0.5
 alter @vifn[acmag] = -0.5
-ac lin 3 {0.99 * F_IF:g} {1.01 * F_IF:g}
+ac lin 5 {0.98 * F_IF:g} {1.02 * F_IF:g}
 let if_re = real(v(if_p) - v(if_n))
 let if_im = imag(v(if_p) - v(if_n))
 let iif_re = real((v(ifs_p) - v(if_p))/50)
@@ -191,7 +193,7 @@ def deck_if_pair(header, netlist, steer=0.4):
 set wr_singlescale
 set wr_vecnames
 op
-ac lin 3 {F_IF:g} {F_IF_SWITCHING:g}
+ac lin 5 {F_IF:g} {F_IF_SWITCHING:g}
 let id_re = real(i(vcol_p) - i(vcol_n))
 let id_im = imag(i(vcol_p) - i(vcol_n))
 let vb_re = real(v(ifb_p) - v(ifb_n))
@@ -275,32 +277,7 @@ def run(folder, name, text):
 
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 2:
-        raise BlockError(f"{path}: no data")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BlockError(f"{path}: no column {', '.join(missing)} in {lines[0].strip()!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise BlockError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BlockError(f"{path}:{number}: not a number in {line.strip()!r}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: NaN or infinite value")
-    return [data[:, header.index(name)] for name in names]
+    return spectrum.read_columns(path, [name.lower() for name in names])
 
 
 def complex_columns(path, scale, pairs):

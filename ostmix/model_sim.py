@@ -311,7 +311,7 @@ def write_table(path, command, header, rows):
         handle.write(f"# written by: {command}\n")
         handle.write(header + "\n")
         for row in rows:
-            handle.write(",".join(value if isinstance(value, str) else f"{value:.4f}" for value in row) + "\n")
+            handle.write(",".join(f"{value:.4f}" for value in row) + "\n")
 
 
 def sweeps(arguments, command):
@@ -337,8 +337,9 @@ def sweeps(arguments, command):
             figures[name] = figure()
         except ModelError as error:
             failures.append(f"{name}: {error}")
-    write_table(os.path.join(arguments.out, "figures.csv"), command, "name,value",
-                [(name, value) for name, value in figures.items()])
+    with open(os.path.join(arguments.out, "figures.txt"), "w") as handle:
+        handle.write(f"# written by: {command}\n")
+        handle.writelines(f"{name} {value:.4f}\n" for name, value in figures.items())
     return figures, failures
 
 

@@ -19,15 +19,15 @@ class MeasurementError(Exception):
 
 # input files
 
-def read_stimulus(directory):
-    path = os.path.join(directory, "stimulus.txt")
+def read_pairs(path):
+    """The 'key value' lines of a small text file, as numbers; '*' and '#' lines are comments."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}")
 
-    stimulus = {}
+    pairs = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith(("*", "#")):
@@ -41,10 +41,14 @@ def read_stimulus(directory):
             raise MeasurementError(f"{path}:{number}: {key} is not a number: {text!r}")
         if not math.isfinite(value):
             raise MeasurementError(f"{path}:{number}: {key} is not finite")
-        if key in stimulus:
+        if key in pairs:
             raise MeasurementError(f"{path}:{number}: {key} given twice")
-        stimulus[key] = value
-    return stimulus
+        pairs[key] = value
+    return pairs
+
+
+def read_stimulus(directory):
+    return read_pairs(os.path.join(directory, "stimulus.txt"))
 
 
 def stimulus_value(stimulus, key):
@@ -53,8 +57,8 @@ def stimulus_value(stimulus, key):
     return stimulus[key]
 
 
-def read_record(path):
-    """Return time and the differential output v(rf_p) - v(rf_n) of one wrdata file."""
+def read_columns(path, names):
+    """The named columns of a wrdata file, matched to its header without regard to case."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -64,10 +68,10 @@ def read_record(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
     header = [name.lower() for name in lines[0].split()]
-    for name in ("time", "v(rf_p)", "v(rf_n)"):
+    for name in names:
         if name not in header:
             raise MeasurementError(f"{path}: header has no {name} column: {lines[0].strip()!r}")
-    columns = [header.index(name) for name in ("time", "v(rf_p)", "v(rf_n)")]
+    columns = [header.index(name) for name in names]
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -88,11 +92,16 @@ def read_record(path):
     if not np.all(np.isfinite(data)):
         row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
         raise MeasurementError(f"{path}:{row + 2}: NaN or infinite value")
-    time = data[:, 0]
+    return [data[:, k] for k in range(len(names))]
+
+
+def read_record(path):
+    """Return time and the differential output v(rf_p) - v(rf_n) of one wrdata file."""
+    time, positive, negative = read_columns(path, ("time", "v(rf_p)", "v(rf_n)"))
     if np.any(np.diff(time) <= 0):
         row = int(np.flatnonzero(np.diff(time) <= 0)[0])
         raise MeasurementError(f"{path}:{row + 3}: time does not increase")
-    return time, data[:, 1] - data[:, 2]
+    return time, positive - negative
 
 
 # resampling and bins

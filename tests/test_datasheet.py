@@ -184,9 +184,9 @@ def test_intercept_from_exact_lines():
     (("sweeps/tt/band.csv", "rf_ghz,gain_db", "rf_ghz,gain"), "sweeps/tt/band.csv:2: no gain_db column"),
     (("sweeps/slow_cold/two_tone.csv", "-35,-27,-85", "-35,-27,n/a"),
      "sweeps/slow_cold/two_tone.csv:4: im3_dbm 'n/a' is not a number"),
-    (("sweeps/tt/figures.csv", "lo_1db_dbm,-1.5\n", ""), "sweeps/tt/figures.csv: no lo_1db_dbm"),
-    (("sweeps/fast_hot/figures.csv", "gain_ripple_db,2.5", "gain_ripple_db,wide"),
-     "sweeps/fast_hot/figures.csv:3: gain_ripple_db 'wide' is not a number"),
+    (("sweeps/tt/figures.txt", "lo_1db_dbm -1.5\n", ""), "sweeps/tt/figures.txt: no lo_1db_dbm"),
+    (("sweeps/fast_hot/figures.txt", "gain_ripple_db 2.5", "gain_ripple_db wide"),
+     "sweeps/fast_hot/figures.txt:2: gain_ripple_db is not a number: 'wide'"),
     (("sweeps/tt/two_tone.csv", "-40,-32.5,-97.5", "-40,-32.5,-70"), "sweeps/tt/two_tone.csv: slopes"),
     (("sweeps/tt/lo.csv", "-12,-2\n", "-12,-2,4\n"), "sweeps/tt/lo.csv:3: 3 columns, the header has 2"),
 ])

@@ -6,6 +6,7 @@ import pytest
 from ostmix import model_blocks, model_fit
 from ostmix.model_bench import describing_function
 from ostmix.model_fit import FitError
+from ostmix.spectrum import MeasurementError
 
 LO_BAND = np.linspace(28e9, 32e9, 17)
 RF_BAND = np.linspace(57e9, 64e9, 29)
@@ -148,20 +149,25 @@ def test_settled_tone_catches_growth_and_truncation():
 # block records
 
 def test_missing_and_garbled_records_fail(tmp_path):
-    with pytest.raises(model_blocks.BlockError, match="cannot read"):
+    rows = "".join(f" {k}e-12 1.0\n" for k in range(4))
+    with pytest.raises(MeasurementError, match="cannot read"):
         model_blocks.read_columns(tmp_path / "none.txt", ["time", "id"])
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time id\n 0.0 1.0\n 1e-12 x\n")
-    with pytest.raises(model_blocks.BlockError, match="not a number"):
+    garbled.write_text(" time id\n" + rows + " 5e-12 x\n")
+    with pytest.raises(MeasurementError, match="not a number"):
         model_blocks.read_columns(garbled, ["time", "id"])
     short = tmp_path / "short.txt"
-    short.write_text(" time id\n 0.0 1.0\n 1e-12\n")
-    with pytest.raises(model_blocks.BlockError, match="columns"):
+    short.write_text(" time id\n" + rows + " 5e-12\n")
+    with pytest.raises(MeasurementError, match="columns"):
         model_blocks.read_columns(short, ["time", "id"])
     missing = tmp_path / "missing.txt"
-    missing.write_text(" time vd\n 0.0 1.0\n")
-    with pytest.raises(model_blocks.BlockError, match="no column id"):
+    missing.write_text(" time vd\n" + rows)
+    with pytest.raises(MeasurementError, match="no id column"):
         model_blocks.read_columns(missing, ["time", "id"])
+    truncated = tmp_path / "truncated.txt"
+    truncated.write_text(" time id\n 0.0 1.0\n")
+    with pytest.raises(MeasurementError, match="only 1 rows"):
+        model_blocks.read_columns(truncated, ["time", "id"])
 
 
 def test_top_instances_tie_gnd_to_ground():

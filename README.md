@@ -57,6 +57,41 @@ matches, and core_conversion_gain (the same conversion bench with the core extra
 SIGNOFF PASS. The whole mixer's ends in SIGNOFF OPEN, because the Verilog-A model and its two
 rows are not built yet, and signoff/pending lists them.
 
+## Model
+
+model/ostmix.va is a continuous-time Verilog-A model of the whole mixer, with the same ports as
+the ostmix subcircuit, compiled by OpenVAF (`make model`). The IF port drives a tanh
+transconductor, two second-order sections make the I and Q drives from the LO port, the product
+of two tanh switches on those drives converts the IF current, and the converted current flows
+into a parallel tank at each output. The transconductor's offset gives the 2fLO leakage.
+
+The model bench (`python3 -m ostmix.model_bench`, run by signoff at each corner) fits every
+parameter from transistor runs of the same cells in the same run:
+
+| block run | parameters |
+|---|---|
+| AC of the whole mixer at rest: LO port to both quad drives, 28 to 32 GHz | r_lo, c_lo, and gain, centre and Q of the I and Q sections, fitted on both magnitudes and on the angle between the drives |
+| same run: collector current to the output, 57 to 64 GHz, with the PA-driver load taken off | r_o, f_o, q_o of each output's tank |
+| same run: IF port and IF-pair bases at 1 GHz; operating point | r_if, c_if, a_if; i_vcc, r_iref |
+| IF pair with both quads steered: AC at 1 GHz, and 1 GHz transients at IF -30 to -5 dBm | gm_if, v_c |
+| the whole mixer in place at LO -6, -3 and +3 dBm, IF -30 dBm at a tenth of fLO | v_sw, g_sw |
+
+It then simulates the model between the bench sources (benches/sources.sp) for the gain at the
+operating point, the RF band from 57 to 64 GHz (LO 28.0 to 31.5 GHz) and the LO sweep from
+-12 to +10 dBm, and at tt it runs the conversion bench on the transistors for model_agreement.
+Note that 0 dBm is not one of the fitted LO levels, so the agreement is a check of the
+composition and not of a fitted point. The bench also prints how well each block was fitted
+(lo_i_fit_db, lo_q_fit_db, lo_phase_fit_deg, load_fit_db, compression_fit_db,
+switching_fit_db). The switching fit is the weak one: the quads' conversion keeps rising with
+the LO drive faster than two tanh switches do, and the model's LO sweep above +3 dBm is an
+extrapolation. The model knows no compression on the output side, and it holds with the 100 ohm
+PA-driver load it was fitted with. doc/failures.rst tells how the fit came to be as it is.
+
+The block decks are in ostmix/model_blocks.py, the fits in ostmix/model_fit.py (tested on
+synthetic responses of known centre, Q, switching and tone in tests/test_model_fit.py), and the
+model's own runs in ostmix/model_sim.py. `make datasheet` runs the model's band, LO and two-tone
+sweeps with the parameters of the last sign-off run and draws doc/datasheet.rst's plots.
+
 ## Layout
 
 ![the drawn core](doc/ostmix_core_layout.png)
@@ -151,10 +186,13 @@ the measurement code, then the whole sign-off of both configurations):
 
     make check
 
-`make` alone lists the other targets. Two planted faults guard the design: a slipped decimal in
-the follower bias resistor (tests/faults/ladder_follower_bias.patch), which the stress row
-catches, and an I-quad device drawn with its base on the wrong LO phase
-(tests/faults/layout_swapped_base.patch), which LVS catches.
+`make` alone lists the other targets. Three planted faults guard the design: a slipped decimal
+in the follower bias resistor (tests/faults/ladder_follower_bias.patch), which the stress row
+catches, the I buffer's tank coil entered as 40p instead of 400p
+(tests/faults/lobuf_tank_value.patch), which moves the model's figures and which
+model_agreement catches, and an I-quad device drawn with its base on the wrong LO phase
+(tests/faults/layout_swapped_base.patch), which LVS catches. ostmix has no logic, so there is
+no logic fault.
 
 One whole-circuit transient with the core extracted (the conversion deck, 8 ns with a 0.5 ps
 largest step) took 99 s of wall time on one thread of the AMD EPYC host used here, extraction
@@ -167,9 +205,9 @@ the model rows of signoff/pending open.
 
 ## Tools
 
-The project needs ngspice (45 was used), KLayout's Python module, Magic and netgen (through
-signoff), Python 3 with numpy, matplotlib and pytest, make, and `signoff`, the sign-off command
-installed on this machine. `signoff run signoff/ostmix.toml` runs every bench at the three
+The project needs ngspice (45 was used), OpenVAF, KLayout's Python module, Magic and netgen
+(through signoff), Python 3 with numpy, matplotlib and pytest, make, and `signoff`, the sign-off
+command installed on this machine. `signoff run signoff/ostmix.toml` runs every bench at the three
 locked corners and with eight mismatch samples, with the core extracted, and holds each figure
 to the specification. `signoff run signoff/ostmix_core.toml` checks the drawn core (DRC, LVS,
 extraction) and its one row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
