@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ TYPICAL = "tt"
 PA_OHM = 50.0
 PA_FARAD = 20e-15
 LOAD_OHM = 100.0
+BLOCK_WORKERS = 4
 
 
 def lo_port_amplitude(port_impedance, plo_dbm):
@@ -138,16 +140,25 @@ def main():
     if not OSDI.is_file():
         raise fit.FitError(f"no compiled model at {OSDI}; run make model")
 
-    values = blocks.run(folder / "at_rest", "ac", blocks.deck_ac(header, netlist))
-    rest = at_rest(folder / "at_rest")
-    blocks.run(folder / "if_pair", "if_pair", blocks.deck_if_pair(header, netlist))
-    pair = if_pair(folder / "if_pair")
-
     def folder_of(plo_dbm):
         return folder / f"in_place_{plo_dbm:+d}dbm"
 
-    for plo_dbm in blocks.LO_LEVELS_DBM:
-        blocks.run(folder_of(plo_dbm), "in_place", blocks.deck_in_place(header, netlist, plo_dbm))
+    # The block runs share no state, so they go four at a time, each on one thread, longest
+    # first. The conversion bench is the transistor side of the agreement row, which holds at
+    # typical alone, so it runs there and nowhere else.
+    runs = [(folder_of(plo_dbm), "in_place", blocks.deck_in_place(header, netlist, plo_dbm))
+            for plo_dbm in blocks.LO_LEVELS_DBM]
+    runs += [(folder / "at_rest", "ac", blocks.deck_ac(header, netlist)),
+             (folder / "if_pair", "if_pair", blocks.deck_if_pair(header, netlist))]
+    if corner == TYPICAL:
+        runs.insert(0, (folder / "conversion", "conversion", blocks.deck_conversion(header, netlist)))
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        started = {run[0].name: pool.submit(blocks.run, *run) for run in runs}
+    printed = {name: result.result() for name, result in started.items()}
+    values = printed["at_rest"]
+
+    rest = at_rest(folder / "at_rest")
+    pair = if_pair(folder / "if_pair")
     quads = switching(folder_of, rest, pair)
 
     params = dict(rest["params"], gm_if=pair["gm_if"], v_c=pair["v_c"], v_sw=quads["v_sw"], g_sw=quads["g_sw"],
@@ -169,10 +180,7 @@ def main():
     figures |= rest["fit_db"] | {"compression_fit_db": pair["compression_fit_db"],
                                  "switching_fit_db": quads["switching_fit_db"]}
 
-    # The row compares with the extracted transistors at typical alone, so the conversion
-    # bench runs there and nowhere else.
     if corner == TYPICAL:
-        blocks.run(folder / "conversion", "conversion", blocks.deck_conversion(header, netlist))
         transistor = spectrum.conversion(str(folder / "conversion"))["gain_db"]
         figures |= {"transistor_gain_db": transistor, "agreement_db": abs(gain - transistor)}
 

@@ -31,10 +31,11 @@ specified, so there is no logic bench or digital flow.
 
 ## Results
 
-Every row is judged with the core drawn and extracted (capacitance only) in place of its
-schematic, and the rest of the mixer as schematic with estimated wire loads. The figures come
-from the clean-clone CI run of `signoff run signoff/ostmix.toml`, which ran the core's
-extracted netlist in every bench. signoff's own table calls them "met on the schematic" because
+Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
+its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
+come from the Verilog-A model fitted in the same run (see Model below). The figures come from
+the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit e3d9c0b, which ran the
+core's extracted netlist in every bench. signoff's own table calls them "met on the schematic" because
 the other five cells have no layout. The gain is transducer gain into the PA-driver model, at
 IF -30 dBm and LO 0 dBm.
 
@@ -47,15 +48,17 @@ IF -30 dBm and LO 0 dBm.
 | 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -44.4 dBm | | |
 | LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 7.2e-5 mV | 9.9e-5 mV | 4.6e-5 mV |
 | output P1dB (stretch) | at least -14 dBm | -7.5 dBm | -6.8 dBm | -7.2 dBm |
-| gain variation 57 to 64 GHz | at most 3 dB (model) | not built | | |
-| model against transistors | within 1 dB (model) | not built | | |
-| LO power for gain within 1 dB of peak (stretch) | at most -3 dBm (model) | not built | | |
+| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.86 dB | 1.51 dB | 1.08 dB |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.31 dB | | |
+| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.68 dBm, not met | +2.79 dBm, not met | +1.67 dBm, not met |
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
 7.61 dB, 7.94 dB and 6.19 dB at tt, slow_cold and fast_hot. That configuration ends in
-SIGNOFF PASS. The whole mixer's ends in SIGNOFF OPEN, because the Verilog-A model and its two
-rows are not built yet, and signoff/pending lists them.
+SIGNOFF PASS, and so does the whole mixer's. The model's gain at the operating point is 7.92 dB
+at tt against the transistors' 7.61 dB, and 8.46 dB and 6.31 dB at slow_cold and fast_hot. The
+stretch row lo_power_1db is not met at any corner and gates nothing, and signoff/pending lists
+it with its cause. doc/datasheet.rst gives every row at every corner with its source.
 
 ## Model
 
