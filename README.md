@@ -200,11 +200,13 @@ no logic fault.
 One whole-circuit transient with the core extracted (the conversion deck, 8 ns with a 0.5 ps
 largest step) took 99 s of wall time on one thread of the AMD EPYC host used here, extraction
 and post script included. That is over the plan's budget of 90 s. The schematic core ran in
-about 40 s, and the extracted core's devices and capacitors make up the difference. The last CI
-run on a clean clone (.ci/run with an empty HOME) took 1683 s of wall time on 8 cores, against
-an aim of 1800 s. The P1dB bench, five transients in a row at each corner, sets most of that
-time. It ended with SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole mixer, with
-the model rows of signoff/pending open.
+about 40 s, and the extracted core's devices and capacitors make up the difference.
+
+The clean-clone CI run of commit e3d9c0b (.ci/run with an empty HOME) took 1858 s of wall time
+on 8 cores, 58 s over the aim of 1800 s. The spec checks took 1564 s and the planted faults
+276 s, most of it the model fault's one run of the model bench at tt, which then ran its block
+simulations one after another (about 300 s). The bench now runs them four at a time, and the
+same bench at tt took 124 s with the same figures. Both configurations ended in SIGNOFF PASS.
 
 ## Tools
 
