@@ -17,7 +17,6 @@ OSDI = blocks.ROOT / "build" / "model" / "ostmix.osdi"
 TYPICAL = "tt"
 PA_OHM = 50.0
 PA_FARAD = 20e-15
-LOAD_OHM = 100.0
 BLOCK_WORKERS = 4
 
 

@@ -202,11 +202,12 @@ largest step) took 99 s of wall time on one thread of the AMD EPYC host used her
 and post script included. That is over the plan's budget of 90 s. The schematic core ran in
 about 40 s, and the extracted core's devices and capacitors make up the difference.
 
-The clean-clone CI run of commit e3d9c0b (.ci/run with an empty HOME) took 1858 s of wall time
-on 8 cores, 58 s over the aim of 1800 s. The spec checks took 1564 s and the planted faults
-276 s, most of it the model fault's one run of the model bench at tt, which then ran its block
-simulations one after another (about 300 s). The bench now runs them four at a time, and the
-same bench at tt took 124 s with the same figures. Both configurations ended in SIGNOFF PASS.
+The last clean-clone CI run (.ci/run with an empty HOME, commit a7d78f5) took 1719 s of wall
+time on 8 cores, against an aim of 1800 s: 1543 s for the spec checks and 156 s for the planted
+faults. Both configurations ended in SIGNOFF PASS, with every figure the same as in the run of
+commit e3d9c0b that the tables above quote. That earlier run took 1858 s, because the model
+bench then ran its block simulations one after another (about 300 s at tt, and the model fault
+runs it once more). It now runs them four at a time, each on one thread.
 
 ## Tools
 
