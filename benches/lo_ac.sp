@@ -1,15 +1,8 @@
 * ostmix passives AC: loop impedance at each follower input, supply impedance, quad drive and load band, LO and IF at rest
 .include pa_driver.sp
-.param lbond=1n
 
 * supply, the same bond wire and pad as the harness
-vsup vsup 0 {vdd}
-rsup vsup vboard 0.1
-lbond vboard vbond {lbond}
-rbond vbond vcc 0.12
-cpad vcc 0 60f
-iiref vsup iref dc 100u
-riref vsup iref 1meg
+.include supply.sp
 iprobe 0 vcc dc 0 ac 0
 
 * sources at rest through their own impedances

@@ -12,15 +12,7 @@
 .param aif2={if2on*aif}
 
 * supply and reference
-* The bond wire is 1 mm of 25 um gold, 0.12 ohm at 1 GHz, and the pad is 80 um square.
-.param lbond=1n
-vsup vsup 0 {vdd}
-rsup vsup vboard 0.1
-lbond vboard vbond {lbond}
-rbond vbond vcc 0.12
-cpad vcc 0 60f
-iiref vsup iref dc 100u
-riref vsup iref 1meg
+.include supply.sp
 
 * IF, 100 ohm differential
 vifp ifs_p ifs2_p dc 0 sin(0 {aif} {fif})

@@ -22,14 +22,7 @@ BLOCK_WORKERS = 4
 
 def lo_port_amplitude(port_impedance, plo_dbm):
     """Peak voltage at the lo port from the 50 ohm LO source of sources.sp."""
-    open_circuit = math.sqrt(400e-3 * 10 ** (plo_dbm / 10))
-    return open_circuit * abs(port_impedance / (port_impedance + 50.0))
-
-
-def describing_function(x, points=512):
-    """Fundamental of tanh(x sin theta), over x, for x > 0."""
-    theta = 2 * math.pi * np.arange(points) / points
-    return float(2 * abs(np.fft.rfft(np.tanh(x * np.sin(theta)))[1]) / points)
+    return blocks.lo_source_amplitude(plo_dbm) * abs(port_impedance / (port_impedance + 50.0))
 
 
 # block records to parameters
@@ -64,11 +57,8 @@ def at_rest(folder):
                    **{name: drives[name] for name in ("a_i", "f_i", "q_i", "a_q", "f_q", "q_q")},
                    "r_o": tank["r_o"], "f_o": tank["f_o"], "q_o": tank["q_o"]},
         "lo_impedance": lo_impedance,
-        "drive_i": abs(blocks.at_frequency(frequency, drive_i / lo, blocks.F_LO)),
-        "drive_q": abs(blocks.at_frequency(frequency, drive_q / lo, blocks.F_LO)),
-        "angle": float(abs(np.angle(fit.bandpass(np.array([blocks.F_LO]), drives["a_i"], drives["f_i"], drives["q_i"])[0]
-                                    / fit.bandpass(np.array([blocks.F_LO]), drives["a_q"], drives["f_q"], drives["q_q"])[0],
-                                    deg=True))),
+        # the model's own drives at fLO, so that the model converts as the switching fit assumed
+        "drives": fit.drives_at(drives, blocks.F_LO),
         "side": (frequency_rf, side),
         "fit_db": {"lo_i_fit_db": drives["i_fit_db"], "lo_q_fit_db": drives["q_fit_db"],
                    "lo_phase_fit_deg": drives["phase_fit_deg"], "load_fit_db": tank["rms_db"]},
@@ -89,14 +79,8 @@ def if_pair(folder):
         last = time >= time[-1] - 1e-9 + 1e-15
         amplitudes.append(abs(fit.tone(time[last], base_k[last], blocks.F_IF)))
         fundamentals.append(abs(fit.tone(time[last], current_k[last], blocks.F_IF)))
-    amplitudes, fundamentals = np.array(amplitudes), np.array(fundamentals)
-
-    def residual(p):
-        model = np.array([gm_if * p[0] * describing_function(a / p[0]) for a in amplitudes])
-        return 20 * np.log10(model / fundamentals)
-
-    (v_c,), error = fit.least_squares(residual, [0.2], [1e-3], [10.0])
-    return {"gm_if": gm_if, "v_c": float(v_c), "steered": steered, "compression_fit_db": error}
+    compression = fit.fit_compression(amplitudes, fundamentals, gm_if)
+    return {"gm_if": gm_if, "v_c": compression["v_c"], "steered": steered, "compression_fit_db": compression["rms_db"]}
 
 
 def switching(folder_of, rest, pair):
@@ -107,6 +91,7 @@ def switching(folder_of, rest, pair):
     source = blocks.source_amplitude(-30)
     window = 10 / blocks.F_LO
 
+    drive_i, drive_q, angle = rest["drives"]
     drives_i, drives_q, ratios = [], [], []
     for plo_dbm in blocks.LO_LEVELS_DBM:
         time, output = blocks.read_columns(folder_of(plo_dbm) / "in_place.txt", ["time", "vd"])
@@ -115,10 +100,9 @@ def switching(folder_of, rest, pair):
         # the USB carries half of the switching function's 2fLO term times the steered current
         ratios.append(2 * current / (pair["steered"] * source))
         port = lo_port_amplitude(rest["lo_impedance"], plo_dbm)
-        drives_i.append(rest["drive_i"] * port)
-        drives_q.append(rest["drive_q"] * port)
-    # the angle of the model's own sections, so that the model converts as the fit assumed
-    result = fit.fit_switching(drives_i, drives_q, ratios, rest["angle"])
+        drives_i.append(drive_i * port)
+        drives_q.append(drive_q * port)
+    result = fit.fit_switching(drives_i, drives_q, ratios, angle)
     return {"v_sw": result["v_sw"], "g_sw": result["g_sw"], "switching_fit_db": result["rms_db"]}
 
 

@@ -18,9 +18,12 @@ F_IF = 1e9
 F_LO = 29.5e9
 F_IF_SWITCHING = F_LO / 10
 
+# log lines that void a run, as the sign-off reads them
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
-                   r"failed to converge|Too (few|many) parameters", re.M)
+                   r"interrupted due to error|Timestep too small|no such command|Unable to open|"
+                   r"is not a valid .* line, ignored|^Undefined parameter|failed to converge|"
+                   r"Message: .*(failed to|cannot open|mismatched)|Too (few|many) parameters|"
+                   r"^Warning from checkvalid", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -63,17 +66,10 @@ def instances(names, renames=None):
     return "\n".join(chosen[name] for name in names)
 
 
-def supply(bond=True):
-    text = ["vsup vsup 0 {vdd}", "iiref vsup iref dc 100u", "riref vsup iref 1meg"]
-    if bond:
-        text += ["rsup vsup vboard 0.1", "lbond vboard vbond 1n", "rbond vbond vcc 0.12", "cpad vcc 0 60f"]
-    else:
-        text += ["rsup vsup vcc 0.1"]
-    return "\n".join(text)
-
-
 def head(title, header, netlist):
+    """Title, models, cells, and the benches' own supply and PA-driver load."""
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{ROOT / "benches" / "supply.sp"}"',
                       f'.include "{ROOT / "benches" / "pa_driver.sp"}"'])
 
 
@@ -84,7 +80,6 @@ def deck_ac(header, netlist):
     rf_start, rf_stop, rf_points = RF_SPAN
     return f"""{head("ostmix model block: LO path, load and IF input, AC at rest", header, netlist)}
 {instances(["xlad", "xifin", "xhyb", "xbufi", "xbufq", "xcore", "xload"])}
-{supply()}
 vifp ifs_p 0 dc 0 ac 0
 vifn ifs_n 0 dc 0 ac 0
 rifp ifs_p if_p 50
@@ -149,6 +144,11 @@ def source_amplitude(dbm):
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (dbm / 10))
 
 
+def lo_source_amplitude(dbm):
+    """Peak open-circuit voltage of the 50 ohm LO source at an available power."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
 def core_top(drive_i, drive_q, if_source):
     """Ladder, IF input and core, with out_p and out_n held at vcc through ammeters.
 
@@ -159,7 +159,6 @@ def core_top(drive_i, drive_q, if_source):
                ("xcore", "ilo_p"): "di_p", ("xcore", "ilo_n"): "di_n",
                ("xcore", "qlo_p"): "dq_p", ("xcore", "qlo_n"): "dq_n"}
     return f"""{instances(["xlad", "xifin", "xcore"], renames)}
-{supply(bond=False)}
 vifp ifs_p 0 {if_source[0]}
 vifn ifs_n 0 {if_source[1]}
 rifp ifs_p if_p 50
@@ -248,8 +247,11 @@ def deck_conversion(header, netlist):
 
 # runs and records
 
-def run(folder, name, text):
-    """Run one deck in batch mode in its own folder; its printed values, or BlockError."""
+def run(folder, name, text, also=None):
+    """Run one deck in batch mode in its own folder; its printed values, or BlockError.
+
+    also is a pattern of further log lines that void this run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -260,12 +262,13 @@ def run(folder, name, text):
         raise BlockError(f"cannot start ngspice: {error}")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    for pattern in (ERROR, also):
+        found = pattern.search(log) if pattern else None
+        if found:
+            line = log[found.start():].splitlines()[0]
+            raise BlockError(f"{deck}: {line.strip()}")
     if done.returncode != 0:
         raise BlockError(f"{deck}: ngspice exit {done.returncode}, see {name}.log")
-    found = ERROR.search(log)
-    if found:
-        line = log[found.start():].splitlines()[0]
-        raise BlockError(f"{deck}: {line.strip()}")
     values = {}
     for key, text in VALUE.findall(log):
         try:

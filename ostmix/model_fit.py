@@ -57,6 +57,14 @@ def bandpass(frequency, gain, centre, quality):
     return gain * (1j * x / quality) / (1 - x * x + 1j * x / quality)
 
 
+def drives_at(drives, frequency):
+    """The I and Q drives of fitted sections at one frequency, and the angle between them in degrees."""
+    frequency = np.array([frequency])
+    drive_i = bandpass(frequency, drives["a_i"], drives["f_i"], drives["q_i"])[0]
+    drive_q = bandpass(frequency, drives["a_q"], drives["f_q"], drives["q_q"])[0]
+    return abs(drive_i), abs(drive_q), float(abs(np.angle(drive_i / drive_q, deg=True)))
+
+
 # input admittances
 
 def shunt(frequency, admittance, port):
@@ -98,6 +106,29 @@ def fit_tank(frequency, side_impedance, load_ohm=50.0, load_farad=20e-15):
     centre = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
     return {"r_o": float(resistance), "f_o": float(centre),
             "q_o": float(resistance * math.sqrt(capacitance / inductance)), "rms_db": error}
+
+
+# IF pair: tanh compression at the IF
+
+def describing_function(x, points=512):
+    """Fundamental of tanh(x sin theta), over x, for x > 0."""
+    theta = 2 * math.pi * np.arange(points) / points
+    return float(2 * abs(np.fft.rfft(np.tanh(x * np.sin(theta)))[1]) / points)
+
+
+def fit_compression(amplitude, fundamental, gm):
+    """v_c of gm v_c tanh(v/v_c), from the fundamental output at each input amplitude."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    fundamental = np.asarray(fundamental, dtype=float)
+    if len(amplitude) < 2 or np.any(amplitude <= 0) or np.any(fundamental <= 0):
+        raise FitError("the compression fit needs at least 2 levels of positive amplitude")
+
+    def residual(p):
+        model = np.array([gm * p[0] * describing_function(a / p[0]) for a in amplitude])
+        return 20 * np.log10(model / fundamental)
+
+    (v_c,), error = least_squares(residual, [0.2], [1e-3], [10.0])
+    return {"v_c": float(v_c), "rms_db": error}
 
 
 # quads: 2fLO coefficient of the product of two tanh switches

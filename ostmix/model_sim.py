@@ -5,10 +5,10 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
+from ostmix import model_blocks as blocks
 from ostmix import spectrum
 from ostmix.spectrum import MeasurementError
 
@@ -36,13 +36,8 @@ BAND_LO_HZ = [28.0e9 + 0.5e9 * k for k in range(8)]
 LO_SWEEP_DBM = list(range(-12, 11))
 TWO_TONE_IF_DBM = list(range(-40, -9, 5))
 
-# log lines that void a run: the sign-off's error lines, and warnings that matter for the model
-ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
-    r"^Too (few|many) parameters for subcircuit|unrecognized parameter|^Warning from checkvalid|"
-    r"Unknown model type|Transient op finished")
+# warnings that void a model run, beside the log lines that void every run
+MODEL_WARNINGS = re.compile(r"unrecognized parameter|Unknown model type|Transient op finished")
 
 
 class ModelError(Exception):
@@ -139,30 +134,15 @@ def stimulus_text(flo, pif_dbm, two_tone):
 
 
 def simulate(folder, deck):
-    log = os.path.join(folder, "ngspice.log")
-    for name in ("rf_0.txt", "ngspice.log"):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            os.remove(path)
-
-    with open(os.path.join(folder, "model.sp"), "w") as handle:
-        handle.write(deck)
+    record = os.path.join(folder, "rf_0.txt")
+    if os.path.exists(record):
+        os.remove(record)
     try:
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder,
-                                  stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on PATH")
-
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if errors:
-        raise ModelError(f"ngspice failed in {folder}: {'; '.join(errors[:3])}")
-    if done.returncode != 0:
-        raise ModelError(f"ngspice exited with {done.returncode} in {folder}, see {log}")
-    if not os.path.exists(os.path.join(folder, "rf_0.txt")):
-        raise ModelError(f"ngspice wrote no rf_0.txt in {folder}, see {log}")
+        blocks.run(folder, "model", deck, also=MODEL_WARNINGS)
+    except blocks.BlockError as error:
+        raise ModelError(f"ngspice failed in {folder}: {error}")
+    if not os.path.exists(record):
+        raise ModelError(f"ngspice wrote no rf_0.txt in {folder}, see model.log")
 
 
 def run_point(folder, params, osdi, flo=29.5e9, plo_dbm=0, pif_dbm=-30, two_tone=False):

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from ostmix import model_blocks, model_fit
-from ostmix.model_bench import describing_function
 from ostmix.model_fit import FitError
 from ostmix.spectrum import MeasurementError
 
@@ -105,9 +104,24 @@ def test_switching_fit_needs_three_positive_levels():
         model_fit.fit_switching([0.2, 0.3, 0.4], [0.2, 0.3, 0.4], [0.5, 0.0, 0.8])
 
 
+def test_compression_fit_gives_back_v_c():
+    amplitude = np.array([0.01, 0.05, 0.1, 0.2])
+    fundamental = [0.11 * 0.14 * model_fit.describing_function(a / 0.14) for a in amplitude]
+    assert model_fit.fit_compression(amplitude, fundamental, 0.11)["v_c"] == pytest.approx(0.14, rel=1e-4)
+    with pytest.raises(FitError):
+        model_fit.fit_compression([0.01], [0.001], 0.11)
+
+
+def test_drives_at_their_centres():
+    drives = {"a_i": 2.0, "f_i": 25e9, "q_i": 3.0, "a_q": 1.5, "f_q": 35e9, "q_q": 3.0}
+    drive_i, drive_q, _ = model_fit.drives_at(drives, 25e9)
+    assert drive_i == pytest.approx(2.0)
+    assert model_fit.drives_at(drives, 35e9)[1] == pytest.approx(1.5)
+
+
 def test_describing_function_of_tanh():
-    assert describing_function(1e-3) == pytest.approx(1e-3, rel=1e-5)
-    assert describing_function(1e4) == pytest.approx(4 / math.pi, rel=1e-3)
+    assert model_fit.describing_function(1e-3) == pytest.approx(1e-3, rel=1e-5)
+    assert model_fit.describing_function(1e4) == pytest.approx(4 / math.pi, rel=1e-3)
 
 
 # tones of a record
