@@ -153,11 +153,10 @@ def main():
     gain = model_sim.run_point(runs.next(), params, osdi)["gain_db"]
     band = model_sim.band(runs, params, osdi)
     sweep = model_sim.lo_sweep(runs, params, osdi)
-    limit = model_sim.switching_limit(runs, params, osdi)
     figures = {"gain_db": gain, "gain_ripple_db": model_sim.gain_ripple_db(band)}
     # An LO sweep with no peak to judge leaves the stretch row unmeasured, not the others.
     try:
-        figures["lo_1db_dbm"] = model_sim.lo_1db_dbm(sweep, limit)
+        figures["lo_1db_dbm"] = model_sim.lo_1db_dbm(sweep, model_sim.switching_limit(params, gain))
     except model_sim.ModelError as error:
         print(f"ostmix.model_bench: lo_1db_dbm not measured: {error}", file=sys.stderr)
     figures |= rest["fit_db"] | {"compression_fit_db": pair["compression_fit_db"],

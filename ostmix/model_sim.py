@@ -9,6 +9,7 @@ import sys
 import time
 
 from ostmix import model_blocks as blocks
+from ostmix import model_fit as fit
 from ostmix import spectrum
 from ostmix.spectrum import MeasurementError
 
@@ -241,10 +242,23 @@ def two_tone(runs, params, osdi):
     return rows
 
 
-def switching_limit(runs, params, osdi):
-    """Gain at 29.5 GHz and LO 0 dBm with hard-switching quads, the top of the LO sweep's curve."""
-    hard = dict(params, v_sw=1e-4)
-    return run_point(runs.next(), hard, osdi, flo=29.5e9, plo_dbm=0, pif_dbm=-30)["gain_db"]
+def switching_limit(params, gain_db, flo=29.5e9, plo_dbm=0.0):
+    """The gain with hard-switching quads, from the gain at the same point and LO power.
+
+    The USB scales with the 2fLO coefficient of the two switches and nothing else, so the
+    limit is worked out from the model's own drives rather than simulated; a run with
+    switches this sharp would leave pulses of a step or two where the drives are far from
+    quadrature.
+    """
+    omega = 2 * math.pi * flo
+    port = 1 / (1 / params["r_lo"] + 1j * omega * params["c_lo"])
+    amplitude = blocks.lo_source_amplitude(plo_dbm) * abs(port / (port + 50.0))
+    drive_i, drive_q, angle = fit.drives_at(params, flo)
+    soft = fit.switching_coefficient(drive_i * amplitude / params["v_sw"], drive_q * amplitude / params["v_sw"], angle)
+    hard = fit.switching_coefficient(1e4, 1e4, angle)
+    if soft <= 0 or hard <= 0:
+        raise ModelError(f"the drives are in phase at {flo:g} Hz, so the switches give no 2fLO term")
+    return gain_db + 20 * math.log10(hard / soft)
 
 
 # figures
@@ -308,10 +322,9 @@ def sweeps(arguments, command):
         write_table(os.path.join(arguments.out, f"{name}.csv"), command, header, tables[name])
         print(f"{name}: {len(tables[name])} runs in {time.monotonic() - start:.1f} s", file=sys.stderr)
 
-    limit = switching_limit(runs, params, arguments.osdi)
     figures, failures = {}, []
     for name, figure in [("gain_ripple_db", lambda: gain_ripple_db(tables["band"])),
-                         ("lo_1db_dbm", lambda: lo_1db_dbm(tables["lo"], limit)),
+                         ("lo_1db_dbm", lambda: lo_1db_dbm(tables["lo"], switching_limit(params, centre_gain(tables["band"])))),
                          ("gain_db", lambda: centre_gain(tables["band"]))]:
         try:
             figures[name] = figure()

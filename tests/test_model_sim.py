@@ -69,6 +69,14 @@ def test_lo_power_for_1db_is_interpolated():
     assert lo_1db_dbm(sweep) == pytest.approx(-3.2)
 
 
+def test_hard_switching_limit_of_the_model():
+    # already hard at v_sw = 3 mV, so the limit is the gain itself; at 1 V the switches are soft
+    # and the limit lies above it by the ratio of their 2fLO coefficients
+    assert model_sim.switching_limit(HARD_SWITCHING, 4.04) == pytest.approx(4.04, abs=0.02)
+    soft = HARD_SWITCHING | {"v_sw": 1.0}
+    assert model_sim.switching_limit(soft, 4.04) > 4.04 + 10.0
+
+
 def test_lo_power_for_1db_against_the_hard_switching_limit():
     # still rising at the sweep's end, so the peak is the limit of 6.5 dB, and 5.5 dB is met at -3.375 dBm
     sweep = [(-6.0, 0.0), (-5.0, 3.0), (-4.0, 5.0), (-3.0, 5.8), (-2.0, 6.1)]
