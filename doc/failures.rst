@@ -310,6 +310,19 @@ buffer's coil at 40 pH.
 
 The last of these is kept as the planted fault (tests/faults/lobuf_tank_value.patch), because
 the I and Q drives end up 167 to 178 degrees apart, where the mixer gives -9.56 dB and the model
--6.36 dB. model_agreement catches it at 3.19 dB. With the Q buffer's coil at 50 pH the LO input
+-6.53 dB (model bench at tt with the patch, after the hard-switching fix below). model_agreement
+catches it at 3.03 dB. With the Q buffer's coil at 50 pH the LO input
 turned slightly inductive (-5.8 fF), and the model bench stopped because the model's input is a
 shunt R and C. It now keeps the conductance alone and says so.
+
+Hard-switching run under the planted fault
+------------------------------------------
+
+The clean-clone CI run of commit 3b8378d failed its planted model fault. Under the fault the
+model bench stopped on its hard-switching run (the model at LO 0 dBm with v_sw = 0.1 mV, used
+only as the top of the LO curve for lo_power_1db), which was unsettled by 0.25 dB between its
+two measured periods. With the drives fitted 167 to 178 degrees apart, two sign switches leave
+pulses a step or two wide at 0.5 ps, and every figure of the bench was lost with that one run.
+The limit is now worked out from the model's own drives and the 2fLO coefficient of the
+switches, which is all that changes the USB. On the tt parameters of the same run it gives
+9.777 dB against 9.788 dB simulated, and lo_power_1db moves from +2.68 to +2.64 dBm.
