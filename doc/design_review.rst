@@ -55,8 +55,8 @@ typical corner unless a corner is named. A run that has not been made yet says s
        ``make lo-swing`` gives 495 mV and 540 mV at 0 dBm, and 357 mV and 385 mV at -3 dBm,
        where the gain falls from 7.61 dB to 5.30 dB. The drawn core needs more LO than the
        schematic did. The lo_power_1db stretch row (model) puts the gain within 1 dB of its
-       peak at LO +2.68 dBm at tt and +2.79 dBm at slow_cold, against at most -3 dBm, so it is
-       not met (clean-clone CI run of commit e3d9c0b).
+       peak at LO +2.64 dBm at tt and +2.83 dBm at slow_cold, against at most -3 dBm, so it is
+       not met (clean-clone CI run of commit d367b1c).
    * - DR4
      - Followers with their bases 0.35 V under vcc reach 1.47 to 1.53 V at slow_cold and 3.6 V.
      - serious
@@ -117,8 +117,8 @@ typical corner unless a corner is named. A run that has not been made yet says s
      - Both are absolute differences in dB.
      - tests/test_spectrum.py (gain change of +3 dB and -3 dB both print 3.0); the model
        bench (ostmix/model_bench.py) prints agreement_db as abs(model - transistors)
-     - gain_delta_db passes its tests. agreement_db is 0.31 dB at tt (model 7.92 dB, extracted
-       transistors 7.61 dB, clean-clone CI run of commit e3d9c0b).
+     - gain_delta_db passes its tests. agreement_db is 0.30 dB at tt (model 7.91 dB, extracted
+       transistors 7.61 dB, clean-clone CI run of commit d367b1c).
    * - DR12
      - Found in the first stress run. The I-quad emitters follow the full-wave LO, and the
        single-ended collector tanks resonate for common mode too, so the collectors swung

@@ -34,7 +34,7 @@ specified, so there is no logic bench or digital flow.
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit e3d9c0b, which ran the
+the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit d367b1c, which ran the
 core's extracted netlist in every bench. signoff's own table calls them "met on the schematic" because
 the other five cells have no layout. The gain is transducer gain into the PA-driver model, at
 IF -30 dBm and LO 0 dBm.
@@ -48,15 +48,15 @@ IF -30 dBm and LO 0 dBm.
 | 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -44.4 dBm | | |
 | LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 7.2e-5 mV | 9.9e-5 mV | 4.6e-5 mV |
 | output P1dB (stretch) | at least -14 dBm | -7.5 dBm | -6.8 dBm | -7.2 dBm |
-| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.86 dB | 1.51 dB | 1.08 dB |
-| model against extracted transistors, conversion gain | within 1 dB at tt | 0.31 dB | | |
-| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.68 dBm, not met | +2.79 dBm, not met | +1.67 dBm, not met |
+| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.86 dB | 1.52 dB | 1.08 dB |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.30 dB | | |
+| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.64 dBm, not met | +2.83 dBm, not met | +1.67 dBm, not met |
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
 7.61 dB, 7.94 dB and 6.19 dB at tt, slow_cold and fast_hot. That configuration ends in
-SIGNOFF PASS, and so does the whole mixer's. The model's gain at the operating point is 7.92 dB
-at tt against the transistors' 7.61 dB, and 8.46 dB and 6.31 dB at slow_cold and fast_hot. The
+SIGNOFF PASS, and so does the whole mixer's. The model's gain at the operating point is 7.91 dB
+at tt against the transistors' 7.61 dB, and 8.45 dB and 6.31 dB at slow_cold and fast_hot. The
 stretch row lo_power_1db is not met at any corner and gates nothing, and signoff/pending lists
 it with its cause. doc/datasheet.rst gives every row at every corner with its source.
 
@@ -202,12 +202,15 @@ largest step) took 99 s of wall time on one thread of the AMD EPYC host used her
 and post script included. That is over the plan's budget of 90 s. The schematic core ran in
 about 40 s, and the extracted core's devices and capacitors make up the difference.
 
-The last clean-clone CI run (.ci/run with an empty HOME, commit a7d78f5) took 1719 s of wall
-time on 8 cores, against an aim of 1800 s: 1543 s for the spec checks and 156 s for the planted
-faults. Both configurations ended in SIGNOFF PASS, with every figure the same as in the run of
-commit e3d9c0b that the tables above quote. That earlier run took 1858 s, because the model
-bench then ran its block simulations one after another (about 300 s at tt, and the model fault
-runs it once more). It now runs them four at a time, each on one thread.
+The last clean-clone CI run (.ci/run with an empty HOME, commit d367b1c) passed with SIGNOFF
+PASS on both configurations, but took 1986 s of wall time on 8 cores, over the aim of 1800 s:
+1772 s for the spec checks and 192 s for the planted faults. The run of commit a7d78f5, with the
+same benches and the model bench's block runs already four at a time, took 1719 s, and the
+core's own configuration, whose benches did not change between the two, took 319 s then and
+450 s now. So the machine ran about a third slower in the last run, and the aim is met only on
+a quiet machine. The P1dB bench, five transients in a row at each corner, is still the largest
+part. The run of commit e3d9c0b, with the model bench's block runs one after another, took
+1858 s.
 
 ## Tools
 
