@@ -56,7 +56,7 @@ unit:
 
 # both configurations at once, since the whole mixer's run ends on a few long P1dB runs;
 # the core's report is printed after the mixer's, and either failing fails the target
-signoff:
+signoff: layout model
 	mkdir -p build
 	signoff run signoff/ostmix_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; \
@@ -90,19 +90,19 @@ datasheet: model
 	  --out doc/datasheet_table.rst
 
 # the main job: the conversion bench at typical
-conversion:
+conversion: layout
 	signoff sim signoff/ostmix.toml conversion --corner tt
 
 # quad drive at LO 0 dBm and -3 dBm (design review DR3)
-lo-swing:
+lo-swing: layout
 	signoff sim signoff/ostmix.toml conversion --corner tt --at plo_dbm=0,-3
 
 # LO-path loop impedance and supply impedance at the three corners (design review DR17, DR20)
-lo-ac:
+lo-ac: layout
 	signoff sim signoff/ostmix.toml lo_ac --corner tt,slow_cold,fast_hot -j 3
 
 # a longer mismatch run of the leakage bench, outside CI (design review DR1)
-leakage-64:
+leakage-64: layout
 	signoff sim signoff/ostmix.toml leakage --corner tt --samples 64
 
 # 2fLO output of the extracted core with no mismatch, the layout's own imbalance
@@ -117,22 +117,22 @@ netcap: layout
 	$(PYTHON) -m ostmix.netcap build/extracted/ostmix_core.spice --pairs $(NETCAP_PAIRS) --diagonals $(NETCAP_DIAGONALS)
 
 # follower and quad stress at LO +3 dBm, slow_cold and 3.6 V, outside CI (design review DR15)
-stress-lo3:
+stress-lo3: layout
 	signoff sim signoff/ostmix.toml stress --corner slow_cold --at vdd=3.6 --at plo_dbm=3
 
 # one 16 ns conversion run at slow_cold for the bias drift of the quad bases, outside CI (design review DR16)
-settle-16ns:
+settle-16ns: layout
 	signoff sim signoff/ostmix.toml conversion --corner slow_cold --at tstop=16e-9
 
 # emitter resistance of one IF side at the three corners, on the schematic (design review DR2)
-rtot:
+rtot: layout
 	signoff sim benches/design.toml rtot --corner tt,slow_cold,fast_hot --schematic -j 3 --out build/signoff/rtot
 
 # the shortest benches at the crossings of process, passives, supply and temperature;
 # a missed row fails the target once the table is printed
 CROSSINGS := slow_cold,fast_hot_3v0,fast_wcs_hot_3v0,slow_bcs_cold_3v6
 CROSSING_COLUMNS := conversion.gain_db,conversion.supply_mw,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vce_min_q_v,conversion.vcb_min_q_v,stability.ring_mv,stress.vce_peak_v
-crossings:
+crossings: layout
 	mkdir -p build
 	status=0; \
 	signoff sim benches/design.toml conversion stability --corner $(CROSSINGS) -j 4 --out build/signoff/crossings > build/crossings.log || status=1; \
