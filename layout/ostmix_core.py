@@ -5,11 +5,14 @@ import sys
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python"))
 sys.path.insert(0, os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Matched devices and the IF degeneration
+from ostmix.wires import Network, cuts, read_itf, strip  # noqa: E402
+
+# Matched devices and the IF degeneration, as in circuits/ostmix_core.sp
 IF_COUNT = 16
 Q_COUNT = 8
 I_COUNT = 16
@@ -25,13 +28,25 @@ TAIL_W = 1400.0
 TAIL_FINGERS = 20
 MIRROR_FINGER_W = 20.0
 
+# DC current of one tail sink at tt (circuits/ostmix_core.sp), for the drop of its drain run
+TAIL_CURRENT = 6.69e-3
+
+# Wiring budgets in ohm (IF emitter path a side, from the emitters through the degeneration
+# to the bypass; the 60 GHz nets; the quad bases)
+BUDGETS = {"e": 0.2, "out": 0.5, "m": 0.5, "c": 0.5, "ilo": 2.0, "qlo": 2.0}
+
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ostmix_core.gds"
 
-assert IF_COUNT % 4 == 0 and Q_COUNT % 4 == 0 and I_COUNT % 4 == 0
+COLUMNS = 16
+assert I_COUNT % (COLUMNS // 4) == 0 and Q_COUNT % (COLUMNS // 4) == 0 and IF_COUNT % (COLUMNS // 2) == 0
 assert BYPASS_COUNT % 2 == 0 and TAIL_FINGERS % TAIL_SLICES == 0 and TAIL_SLICES % 2 == 0
-# The resistors lie flat under the tails and the plate stacks land on them between 30 and 60 um
-# from the middle; a wider resistor has to be split into parallel pieces first.
-assert 60.0 <= DEGENERATION_W <= 80.0 and 60.0 <= BYPASS_SIDE <= 75.0
+assert BYPASS_SIDE ** 2 <= 5625.0, "MIM.g: one cmim holds at most 5625 um2"
+
+# Typical sheet and via resistance from the kit's interconnect file
+# (libs.tech/parasitics/itf/sg13g2_typ.itf: RPSQ 0.110 ohm/sq on Metal1, 0.088 on Metal2 to
+# Metal5, 0.018 on TopMetal1; RPV 9 ohm a cut on Via1 to Via4, 2.2 on TopVia1). The rppd's own
+# contacts are not counted, since its model carries them (rzspec in resistors_mod.lib).
+SHEETS, VIA_OHMS = read_itf(open(os.path.join(KIT, "libs.tech/parasitics/itf/sg13g2_typ.itf")).read())
 
 
 # Layers from the kit's layer map
@@ -68,7 +83,7 @@ def box(name, x0, y0, x1, y1, purpose="drawing"):
 
 
 def vias(name, x0, y0, x1, y1):
-    """Fill a box with as many cuts as fit at the kit's pitch."""
+    """Fill a box with as many cuts as fit at the kit's pitch, and return their number."""
     size, space, margin = (0.42, 0.42, 0.42) if name == "TopVia1" else (0.19, 0.22, 0.05)
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
@@ -88,15 +103,16 @@ def vias(name, x0, y0, x1, y1):
         for j in range(rows):
             x, y = left + i * (size + space), bottom + j * (size + space)
             box(name, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(x0, y0, x1, y1, low, high):
-    """Metal on every level from low to high over one box, with cuts between."""
+    """Metal on every level from low to high over one box, with cuts between. Returns the
+    resistance of the cuts in series."""
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
     for name in levels:
         box(name, x0, y0, x1, y1)
-    for name in levels[:-1]:
-        vias(VIAS[name], x0, y0, x1, y1)
+    return sum(cuts(vias(VIAS[name], x0, y0, x1, y1), VIA_OHMS[VIAS[name]]) for name in levels[:-1])
 
 
 def label(net, metal, x, y, port):
@@ -104,6 +120,10 @@ def label(net, metal, x, y, port):
     if port:
         box(metal, x - 0.1, y - 0.1, x + 0.1, y + 0.1, "pin")
     top.shapes(layer(metal, purpose)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
+
+
+def sheet(*metals):
+    return [SHEETS[name] for name in metals]
 
 
 # Kit PCells, one variant each
@@ -128,227 +148,304 @@ def um(value):
     return f"{value:g}u"
 
 
-# Net pairs and the mirror that swaps them
-PAIRS = ["out", "ilo", "qlo", "ifb", "m", "c", "e", "d"]
+# Core outline: ground rails at the edges, the sinks' drain runs just inside them
+EDGE = 100.0
+RUN = (84.0, 96.0)
+GROUND_STRIPS = []
 
 
-def partner(net):
-    stem, _, side = net.rpartition("_")
-    if stem in PAIRS:
-        return f"{stem}_{'n' if side == 'p' else 'p'}"
-    return net
-
-
-# Spines: vertical Metal3, one per net and side, in five places out from the arrays. Nets that
-# never meet in height share a place. The right side takes the left place of the partner net.
-# The quad bases are the exception: their lines run through the middle, so each needs one
-# spine only, the p net's on the left and the n net's on the right, both in the middle place.
-# The p and n places lie symmetric about that place, so that each net sees its neighbours' p and
-# n spines at the same distances.
-SPINE_PLACES = {"out_p": 0, "c_p": 0, "m_p": 1, "e_p": 1, "ifb_p": 1, "ilo_p": 2, "qlo_p": 2,
-                "ilo_n": 2, "qlo_n": 2, "m_n": 3, "e_n": 3, "ifb_n": 3, "out_n": 4, "c_n": 4}
-THROUGH = ["ilo", "qlo"]
-SPARE_PLACE = 5
-NPN_PITCH_X = 6.7
-NPN_PITCH_Y = 7.5
-SPINE_PITCH = 1.6
-SPINE_WIDTH = 0.8
-SPINE_START = (I_COUNT / 2 + 1) * NPN_PITCH_X + 1.5
-NARROW_START = (Q_COUNT / 2 + 1) * NPN_PITCH_X + 1.5
-spine_reach = {}
-column = {}
-
-
-def through(net):
-    return net.rpartition("_")[0] in THROUGH
-
-
-def home(net):
-    return -1 if net.endswith("_p") else 1
-
-
-def spine_x(net, side, start=None):
-    start = column.get(net.rpartition("_")[0], SPINE_START) if start is None else start
-    if through(net):
-        place_of = SPINE_PLACES[net] if side == home(net) else SPARE_PLACE
-    else:
-        place_of = SPINE_PLACES[net if side < 0 else partner(net)]
-    return side * (start + place_of * SPINE_PITCH)
-
-
-def to_spine(net, side, y0, y1, metal="Metal2", start=None):
-    """The piece of spine under a horizontal bar, with the cuts between them."""
-    start = column.get(net.rpartition("_")[0], SPINE_START) if start is None else start
-    x = spine_x(net, side, start)
-    if metal == "Metal5":
-        stack(x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1, "Metal3", "Metal5")
-    else:
-        vias({"Metal2": "Via2", "Metal4": "Via3"}[metal], x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1)
-        box("Metal3", x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1)
-    spine_reach.setdefault((net, side, start), []).extend([y0, y1])
-    return x
-
-
-# npn row template, relative to each device's origin
-COLLECTOR_LINE = (1.01, 1.25)
-BASE_LINE = (-1.26, -1.02)
-COLLECTOR_TRACK = (1.35, 1.85)
-BASE_TRACK = (-1.85, -1.35)
-EMITTER_TRACK = (-0.3, 0.3)
-STUB = 0.3
-
-
-def npn_row(y, xs, emitter, device, flip, side, base_to_centre, base_spine):
-    """One half row of equal devices at xs from the middle out, the last a dummy tied to the
-    emitter net. Collectors and bases join on Metal1 lines along the device's own contact bars,
-    which drop to Metal2 tracks only between the last device and the dummy, and the tracks run
-    on to the spines. A flipped row is the mirror image about its emitter track."""
-    npn = pcell("npn13G2", Nx=1)
-    s = -1 if flip else 1
-    collector, base = device
-    for x in xs:
-        place(npn, x, y, 0, flip)
-    dummy = xs[-1]
-    box("Metal1", dummy - 0.35, y - s * 1.26, dummy + 0.35, y + s * 1.25)
-
-    inner, last = xs[0], xs[-2]
-    turn = (last + dummy) / 2
-    centre = 0.0 if base_to_centre else inner - side * 0.975
-    base_end = turn + side * STUB if base_spine else last + side * 0.975
-    box("Metal1", inner - side * 0.925, y + s * COLLECTOR_LINE[0], turn + side * STUB, y + s * COLLECTOR_LINE[1])
-    box("Metal1", centre, y + s * BASE_LINE[0], base_end, y + s * BASE_LINE[1])
-    box("Metal1", turn - STUB, y + s * COLLECTOR_LINE[0], turn + STUB, y + s * COLLECTOR_TRACK[1])
-    vias("Via1", turn - STUB, y + s * COLLECTOR_TRACK[0], turn + STUB, y + s * COLLECTOR_TRACK[1])
-    tracks = [(emitter, EMITTER_TRACK, inner - side * 0.925), (collector, COLLECTOR_TRACK, turn - side * STUB)]
-    if base_spine:
-        box("Metal1", turn - STUB, y + s * BASE_LINE[1], turn + STUB, y + s * BASE_TRACK[0])
-        vias("Via1", turn - STUB, y + s * BASE_TRACK[0], turn + STUB, y + s * BASE_TRACK[1])
-        tracks.append((base, BASE_TRACK, turn - side * STUB))
-
-    for net, (low, high), start in tracks:
-        low, high = sorted((y + s * low, y + s * high))
-        end = to_spine(net, side, low, high) + side * SPINE_WIDTH / 2
-        box("Metal2", start, low, end, high)
-
-
-def split_array(y_top, count, emitters, devices):
-    """Four rows, each split at the middle into a half for each side, and each half row holding
-    count / 2 equal devices and a dummy at its outer end. The right half is the mirror of the
-    left with the emitter and collector nets swapped. The rows hold the devices in the order
-    first of a, second of b, second of a, first of b on the left, so that every device sits once
-    on each side at mirrored heights and all four share the array's centre. Rows alternate in
-    flip, so that the two middle rows face each other with their base lines and the outer pairs
-    with their collector lines. Where both halves of a row share the base net, the base line runs
-    through the middle. Returns the centre of the lowest row, and the quad base nets that no
-    row carries through the middle."""
-    half = count // 2
-    rows = [y_top, y_top - NPN_PITCH_Y]
-    rows += [rows[1] - 2 * BASE_CLEARANCE, rows[1] - 2 * BASE_CLEARANCE - NPN_PITCH_Y]
-    ground_strip((rows[1] + rows[2]) / 2 - 0.4)
-    plan = []
-    for r, y in enumerate(rows):
-        left = emitters[r % 2]
-        choice = 0 if r in (0, 3) else 1
-        halves = {side: left if side < 0 else partner(left) for side in (-1, 1)}
-        bases = {side: devices[net][choice][1] for side, net in halves.items()}
-        plan.append((y, r % 2 == 0, choice, halves, bases, bases[-1] == bases[1]))
-
-    # A base net that some half row cannot take through the middle gets a spine on that side
-    # as well, and if no row carries it through at all, a bar. Only a wrong device table
-    # leads here.
-    linked = {bases[-1] for *_, bases, shared in plan if shared}
-    stranded = {side: {bases[side] for *_, bases, shared in plan
-                       if not shared and through(bases[side]) and side != home(bases[side])}
-                for side in (-1, 1)}
-    for y, flip, choice, halves, bases, shared in plan:
-        for side, net in halves.items():
-            base = bases[side]
-            spine = not through(base) or side == home(base) or base in stranded[side]
-            xs = [side * (k + 0.5) * NPN_PITCH_X for k in range(half + 1)]
-            npn_row(y, xs, net, devices[net][choice], flip, side, shared, spine)
-    unlinked = {base for *_, bases, _ in plan for base in bases.values() if through(base) and base not in linked}
-    return rows[-1], sorted(unlinked)
-
-
-def join(nets, y):
-    """Metal5 bars that join each net's left and right spines, side by side over the ground
-    strip centred at y."""
-    for k, net in enumerate(nets):
-        centre = y + (k - (len(nets) - 1) / 2) * BAR_PITCH
-        low, high = centre - 0.3, centre + 0.3
-        left, right = to_spine(net, -1, low, high, "Metal5"), to_spine(net, 1, low, high, "Metal5")
-        box("Metal5", left - SPINE_WIDTH / 2, low, right + SPINE_WIDTH / 2, high)
-
-
-# Substrate ties: a ptap strip across the whole core at one height
-GROUND_EDGE = SPINE_START + 24.0
-ground_strips = []
-
-
-def ground_strip(y, x0=None, x1=None):
-    x0 = -GROUND_EDGE if x0 is None else x0
-    x1 = GROUND_EDGE if x1 is None else x1
+def ground_strip(y, x0=-EDGE, x1=EDGE):
     place(pcell("ptap1", w=um(x1 - x0), l=um(0.8)), x0, y)
     box("Metal1", x0 + 0.14, y + 0.1, x1 - 0.14, y + 0.7)
-    ground_strips.append(y)
+    GROUND_STRIPS.append(y)
 
 
-# I quad, Q quad and IF pair, stacked from the top
-I_DEVICES = {"m_p": (("out_p", "ilo_p"), ("out_n", "ilo_n")), "m_n": (("out_n", "ilo_p"), ("out_p", "ilo_n"))}
-Q_DEVICES = {"c_p": (("m_p", "qlo_p"), ("m_n", "qlo_n")), "c_n": (("m_n", "qlo_p"), ("m_p", "qlo_n"))}
-IF_DEVICES = {"e_p": (("c_p", "ifb_p"), ("c_p", "ifb_p")), "e_n": (("c_n", "ifb_n"), ("c_n", "ifb_n"))}
+# npn arrays. Every column holds one device of its array, repeated down the rows, and three
+# vertical straps in bands of its own: the emitter on Metal2 (the PCell's own pad), the base
+# on Metal3 at the left and the collector on Metal4 at the right. The straps of a column run
+# on into the gaps between the arrays, where each lower array's emitters meet the upper array's
+# collectors in the same column, so that no signal current crosses the core sideways. The
+# bases, the outputs and the m nets also join horizontal Metal5 and TopMetal1 bars.
+PITCH_X = 6.7
+PITCH_Y = 7.5
+EMITTER_BAND = (-0.925, 0.925)
+COLLECTOR_BAND = (2.15, 2.95)
+BASE_BAND = (-2.95, -2.35)
+COLLECTOR_REACH = (0.2, 2.6)
+BASE_REACH = (-2.6, -0.2)
+CELL_TOP, CELL_BOTTOM = 3.78, -3.33
+EMITTER_CUTS = 8
 
-# The base lines of an array face ground strips at one distance, the middle rows each other's
-# strip and the outer rows the strips above and below, so that the p and n bases see the same.
-# The two halves of each array meet on Metal5 bars over the outer strips, the p net's above the
-# array and the n net's below it.
-BASE_CLEARANCE = 1.26 + 4.5
-STRIP_PITCH = 9.0
-JOG_ROOM = 7.0
-JOGS = {"m_p": 7.0, "m_n": 3.0}
-BAR_PITCH = 1.2
+# (collector, base, emitter) of each device
+I_DEVICES = {"xqi1": ("out_p", "ilo_p", "m_p"), "xqi2": ("out_n", "ilo_n", "m_p"),
+             "xqi3": ("out_n", "ilo_p", "m_n"), "xqi4": ("out_p", "ilo_n", "m_n")}
+Q_DEVICES = {"xqq1": ("m_p", "qlo_p", "c_p"), "xqq2": ("m_n", "qlo_n", "c_p"),
+             "xqq3": ("m_n", "qlo_p", "c_n"), "xqq4": ("m_p", "qlo_n", "c_n")}
+IF_DEVICES = {"xqif_p": ("c_p", "ifb_p", "e_p"), "xqif_n": ("c_n", "ifb_n", "e_n")}
+
+# Column plans. Each device sits in four columns (two for the IF pair) with its centroid in the
+# middle of the array, and the right half mirrors the left with the p and n nets of m, c and
+# out swapped. Every emitter column of the upper array lands on a collector column of the same
+# net below it.
+I_PLAN = ["xqi1", "xqi3", "xqi4", "xqi2", "xqi2", "xqi4", "xqi3", "xqi1",
+          "xqi3", "xqi1", "xqi2", "xqi4", "xqi4", "xqi2", "xqi1", "xqi3"]
+Q_PLAN = ["xqq1", "xqq2", "xqq2", "xqq1", "xqq1", "xqq2", "xqq2", "xqq1",
+          "xqq3", "xqq4", "xqq4", "xqq3", "xqq3", "xqq4", "xqq4", "xqq3"]
+IF_PLAN = ["xqif_p"] * 8 + ["xqif_n"] * 8
+for upper, lower, upper_devices, lower_devices in ((I_PLAN, Q_PLAN, I_DEVICES, Q_DEVICES),
+                                                   (Q_PLAN, IF_PLAN, Q_DEVICES, IF_DEVICES)):
+    assert all(upper_devices[a][2] == lower_devices[b][0] for a, b in zip(upper, lower))
 
 
-def array(y, count, emitters, devices, above, below):
-    bottom, unlinked = split_array(y, count, emitters, devices)
-    ground_strip(y + BASE_CLEARANCE - 0.4)
-    join(above + [net for net in unlinked if home(net) < 0], y + BASE_CLEARANCE)
-    ground_strip(bottom - BASE_CLEARANCE - 0.4)
-    join(below + [net for net in unlinked if home(net) > 0], bottom - BASE_CLEARANCE)
-    return bottom - 2 * BASE_CLEARANCE - STRIP_PITCH
+def column_x(k):
+    return (k - (COLUMNS - 1) / 2) * PITCH_X
 
 
-y = array(0.0, I_COUNT, ["m_p", "m_n"], I_DEVICES, ["out_p"], ["out_n"])
+def at(k, span):
+    """A band of column k in core coordinates. The left half is drawn mirrored, so that the
+    core is a mirror image about its middle with the p and n nets swapped."""
+    side = -1 if k < COLUMNS // 2 else 1
+    a, b = side * span[0], side * span[1]
+    return column_x(k) + min(a, b), column_x(k) + max(a, b)
 
-# The m spines rise to the out_p bar, as they reach below the out_n bar, so that the out spines
-# run beside them over their whole height.
-spine_reach[("m_p", -1, SPINE_START)].append(BASE_CLEARANCE + 0.3)
 
-# The Q quad and the IF pair are half as wide, and their nets take a column of spines at their
-# own edge. The m spines step from one column to the other just above the Q quad's top strip.
-# The steps keep more than the extraction's 8 um reach from the out_n bar, since out_n would
-# otherwise pick up from m, which carries the common-mode 2fLO, what out_p does not.
-y -= JOG_ROOM
-column.update(m=NARROW_START, qlo=NARROW_START, c=NARROW_START, ifb=NARROW_START)
+def npn(k, y):
+    """One device with its collector and base brought out to their bands and up to their
+    strap metals. Returns the resistance of the collector's and the base's cuts."""
+    x = column_x(k)
+    place(pcell("npn13G2", Nx=1), x, y, *((2, True) if k < COLUMNS // 2 else (0, False)))
+    x0, x1 = at(k, (0.925, COLLECTOR_BAND[0]))
+    box("Metal1", x0, y + 1.01, x1, y + 1.6)
+    x0, x1 = at(k, (BASE_BAND[1], -0.975))
+    box("Metal1", x0, y - 1.6, x1, y - 1.02)
+    collector = stack(at(k, COLLECTOR_BAND)[0], y + COLLECTOR_REACH[0], at(k, COLLECTOR_BAND)[1], y + COLLECTOR_REACH[1],
+                      "Metal1", "Metal2")
+    base = stack(at(k, BASE_BAND)[0], y + BASE_REACH[0], at(k, BASE_BAND)[1], y + BASE_REACH[1], "Metal1", "Metal3")
+    return collector, base
+
+
+BAND_METAL = {"e": "Metal2", "c": "Metal2", "b": "Metal3"}
+
+
+def band(k, which, y0, y1, span=None):
+    x0, x1 = at(k, span or {"e": EMITTER_BAND, "c": COLLECTOR_BAND, "b": BASE_BAND}[which])
+    box(BAND_METAL[which], x0, y0, x1, y1)
+    return x0, x1
+
+
+ARRAYS = {}
+
+
+def array(name, y, plan, devices, rows):
+    ys = [y - r * PITCH_Y for r in range(rows)]
+    via_ohms = {}
+    for k, device in enumerate(plan):
+        for row in ys:
+            via_ohms["c"], via_ohms["b"] = npn(k, row)
+        band(k, "e", ys[-1] - 0.785, ys[0] + 0.77)
+        band(k, "c", ys[-1] + COLLECTOR_REACH[0], ys[0] + COLLECTOR_REACH[1])
+        band(k, "b", ys[-1] + BASE_REACH[0], ys[0] + BASE_REACH[1])
+    via_ohms["e"] = cuts(EMITTER_CUTS, VIA_OHMS["Via1"])
+    ARRAYS[name] = {"ys": ys, "plan": plan, "devices": devices, "vias": via_ohms}
+    return ys
+
+
+# Horizontal bars on Metal5, most with TopMetal1 over them, and TopMetal1 stubs from the bars'
+# outer ends to the ports on the core's edge, the p net's on the left and the n net's on the
+# right
+ARRAY_SPAN = (column_x(0) - COLLECTOR_BAND[1], column_x(COLUMNS - 1) + COLLECTOR_BAND[1])
+BARS = {}
+STUBS = {}
+
+
+def bar(net, y0, y1, x0=ARRAY_SPAN[0], x1=ARRAY_SPAN[1], top_metal=True):
+    box("Metal5", x0, y0, x1, y1)
+    count = 0
+    if top_metal:
+        box("TopMetal1", x0, y0, x1, y1)
+        count = vias("TopVia1", x0, y0, x1, y1)
+    BARS[net] = (x0, x1, y0, y1, count)
+
+
+def stub_out(net, low=None, high=None):
+    """The stub may reach up and down past its own bar, from a little further out, where the
+    bars on its side of the core have ended."""
+    side = -1 if net.endswith("_p") else 1
+    x0, x1, y0, y1, _ = BARS[net]
+    inner = x0 if side < 0 else x1
+    low = y0 if low is None else low
+    high = y1 if high is None else high
+    box("TopMetal1", inner, y0, side * EDGE, y1)
+    box("TopMetal1", inner + side * 2.0, low, side * EDGE, high)
+    STUBS[net] = {"x": inner, "length": EDGE - abs(inner), "width": high - low}
+    label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
+
+
+def tap(x0, x1, strap, y0, y1):
+    """Cuts from a strap up to the bar over it; returns their resistance in series."""
+    return stack(x0, y0, x1, y1, strap, "Metal5")
+
+
+TAPS = {}
+
+# I quad, from row 0 at y = 0 down, with its output and base bars above it. Out of the array
+# the collector and base straps widen.
+I_ROWS = I_COUNT // (COLUMNS // 4)
+Q_ROWS = Q_COUNT // (COLUMNS // 4)
+IF_ROWS = IF_COUNT // (COLUMNS // 2)
+BAR_GAP = 2.5
+OUT_BAR = 5.0
+WIDE_COLLECTOR = (COLLECTOR_BAND[1] - 2.4, COLLECTOR_BAND[1])
+M_BAR = 3.0
+BASE_BAR = 3.0
+WIDE_BASE = (BASE_BAND[0], BASE_BAND[1] + 0.6)
+
+i_rows = array("i", 0.0, I_PLAN, I_DEVICES, I_ROWS)
+ground_strip(i_rows[0] + 5.36)
+level = i_rows[0] + 7.3
+for net, height, gap in (("out_n", OUT_BAR, BAR_GAP), ("out_p", OUT_BAR, 6.0), ("ilo_n", BASE_BAR, BAR_GAP),
+                         ("ilo_p", BASE_BAR, BAR_GAP)):
+    bar(net, level, level + height)
+    level += height + gap
+core_top = level - BAR_GAP + 1.0
+stub_out("ilo_p", BARS["ilo_n"][2], BARS["ilo_p"][3])
+stub_out("ilo_n", BARS["ilo_n"][2], BARS["ilo_p"][3])
+stub_out("out_p", BARS["out_n"][2], BARS["out_p"][3])
+stub_out("out_n", BARS["out_n"][2], BARS["out_p"][3])
+exit_y = i_rows[0] + CELL_TOP + 0.3
+wide_y = i_rows[0] + COLLECTOR_REACH[1] - 0.5
+# Every collector strap runs up past both output bars, so that out_p and out_n see the same.
+for k, device in enumerate(I_PLAN):
+    collector, base, _ = I_DEVICES[device]
+    band(k, "c", wide_y, BARS["out_p"][3], WIDE_COLLECTOR)
+    TAPS[("i", "c", k)] = tap(*at(k, WIDE_COLLECTOR), "Metal2", *BARS[collector][2:4])
+    band(k, "b", i_rows[0] + BASE_REACH[0], exit_y + 0.5)
+    band(k, "b", exit_y, BARS[base][3], WIDE_BASE)
+    TAPS[("i", "b", k)] = tap(*at(k, WIDE_BASE), "Metal3", *BARS[base][2:4])
+
+
+# Gap between the I and Q quads. Each column's emitter strap runs down on Metal2 and Metal3 to
+# a Metal2 jog just over the Q quad, where it meets the collector strap of the device below.
+# The m bars only join the columns; the qlo bars lie lowest.
+gap_high = i_rows[-1] + CELL_BOTTOM - 0.3
+level = gap_high
+for net, height in (("m_p", M_BAR), ("m_n", M_BAR), ("qlo_n", BASE_BAR), ("qlo_p", BASE_BAR)):
+    bar(net, level - height, level, top_metal=net.startswith("qlo"))
+    level -= height + BAR_GAP
+gap_low = level + BAR_GAP - 1.5
+q_top = gap_low - 0.3 - CELL_TOP
+ground_strip((gap_high + gap_low) / 2 - 0.4)
+stub_out("qlo_p", BARS["qlo_p"][2], BARS["m_p"][3])
+stub_out("qlo_n", BARS["qlo_p"][2], BARS["m_p"][3])
+JOG = 1.2
+JOINS = {}
+
+q_rows = array("q", q_top, Q_PLAN, Q_DEVICES, Q_ROWS)
+for k, device in enumerate(Q_PLAN):
+    collector, base, _ = Q_DEVICES[device]
+    x0, x1 = band(k, "e", gap_low, i_rows[-1])
+    box("Metal3", x0, gap_low, x1, gap_high)
+    JOINS[("m", k)] = cuts(vias("Via2", x0, gap_low, x1, gap_high), VIA_OHMS["Via2"])
+    band(k, "c", q_rows[0], gap_low + JOG)
+    band(k, "c", gap_low, gap_low + JOG, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
+    y0, y1 = BARS[collector][2:4]
+    TAPS[("m", k)] = tap(x0, x1, "Metal3", y0, y1)
+    band(k, "b", q_rows[0] + BASE_REACH[0], BARS[base][3])
+    TAPS[("q", "b", k)] = tap(*at(k, BASE_BAND), "Metal3", *BARS[base][2:4])
+
+
+# Gap between the Q quad and the IF pair: each half's Q emitters and IF collectors on one Metal2
+# plate, and the IF base bars, one a half
+c_high = q_rows[-1] + CELL_BOTTOM - 0.3
+C_PLATE = 3.0
+for side, net in ((-1, "ifb_p"), (1, "ifb_n")):
+    bar(net, c_high - 0.5 - BASE_BAR, c_high - 0.5, *sorted((side * ARRAY_SPAN[1], side * 1.0)))
+    stub_out(net)
+c_low = c_high - 0.5 - BASE_BAR - 1.0 - C_PLATE
+if_top = c_low - 0.3 - CELL_TOP
+ground_strip((c_high + c_low) / 2 - 0.4)
 for side in (-1, 1):
-    for net in ("m_p", "m_n"):
-        lead = net if side < 0 else partner(net)
-        centre = y + BASE_CLEARANCE + JOGS[lead]
-        low, high = centre - 0.3, centre + 0.3
-        outer = to_spine(net, side, low, high, "Metal4", SPINE_START)
-        inner = to_spine(net, side, low, high, "Metal4", NARROW_START)
-        box("Metal4", inner - side * SPINE_WIDTH / 2, low, outer + side * SPINE_WIDTH / 2, high)
+    inner = at(COLUMNS // 2 - 1 if side < 0 else COLUMNS // 2, EMITTER_BAND)
+    outer = at(0 if side < 0 else COLUMNS - 1, COLLECTOR_BAND)
+    box("Metal2", min(inner + outer), c_low, max(inner + outer), c_low + C_PLATE)
 
-y = array(y, Q_COUNT, ["c_p", "c_n"], Q_DEVICES, ["m_p"], ["m_n"])
-y = array(y, IF_COUNT // 2, ["e_p", "e_n"], IF_DEVICES, ["c_p", "ifb_p"], ["c_n", "ifb_n"])
-column.clear()
-
-# The tail sinks hang from this height. It sits a strip pitch under the last strip, so that the
-# tail drain buses keep clear of the c_n and ifb_n bars above them.
-strip = ground_strips[-1] - STRIP_PITCH
+if_rows = array("if", if_top, IF_PLAN, IF_DEVICES, IF_ROWS)
+for k, device in enumerate(IF_PLAN):
+    base = IF_DEVICES[device][1]
+    band(k, "e", c_low, q_rows[-1])
+    band(k, "c", if_rows[0], c_low + 0.5)
+    band(k, "b", if_rows[0] + BASE_REACH[0], BARS[base][3])
+    TAPS[("if", "b", k)] = tap(*at(k, BASE_BAND), "Metal3", *BARS[base][2:4])
 
 
-# Tail sinks: slices in two rows, a b a b above and b a b a below, right half mirrored
+# Degeneration resistors under each half of the IF pair, the emitters landing on the upper
+# terminal across its whole width and the lower terminal stacked straight up to the bypass.
+# The emitter plate reaches out to the sink's drain run at the edge.
+RESISTOR = pcell("rppd", w=um(DEGENERATION_W), l=um(DEGENERATION_L))
+plate_top = if_rows[-1] + CELL_BOTTOM - 0.3
+ground_strip(plate_top - 2.2)
+resistor_y = plate_top - 2.2 - 0.6 - 4.0 - 0.63 - 0.4
+TERMINAL = 4.0
+D_STACK = 6.0
+RESISTORS = {}
+for side, emitter, d_net in ((-1, "e_p", "d_p"), (1, "e_n", "d_n")):
+    x0 = -DEGENERATION_W - 2.0 if side < 0 else 2.0
+    x1 = x0 + DEGENERATION_W
+    place(RESISTOR, x0, resistor_y)
+    upper = resistor_y + 0.63
+    box("Metal1", x0 + 0.02, upper, x1 - 0.02, upper + TERMINAL)
+    emitter_cuts = cuts(vias("Via1", x0 + 0.02, upper, x1 - 0.02, upper + TERMINAL), VIA_OHMS["Via1"])
+    plate = sorted((side * RUN[1], side * 2.0))
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        box(metal, plate[0], upper, plate[1], plate_top)
+    vias("Via2", plate[0], upper, plate[1], plate_top)
+    vias("Via3", plate[0], upper, plate[1], plate_top)
+    for k in range(COLUMNS):
+        if IF_DEVICES[IF_PLAN[k]][2] == emitter:
+            band(k, "e", plate_top, if_rows[-1])
+
+    lower = resistor_y - 0.43
+    box("Metal1", x0 + 0.02, lower - D_STACK, x1 - 0.02, lower + 0.3)
+    d_ohm = stack(x0 + 0.02, lower - D_STACK, x1 - 0.02, lower, "Metal1", "TopMetal1")
+    RESISTORS[side] = {"x": (x0, x1), "emitter_cuts": emitter_cuts, "d_stack": d_ohm, "upper": upper,
+                       "lower": lower - D_STACK, "plate": (plate_top, upper)}
+
+
+# Emitter bypass: two columns of plates side by side. The left caps have d_p on their top
+# plates and the right caps d_n, so each d net comes straight down on TopMetal1 from its
+# resistor. In every row two bridges cross the middle gap, d_n above and d_p below, each from
+# one column's bottom plate to the other column's top plate.
+BYPASS = pcell("cmim", w=um(BYPASS_SIDE), l=um(BYPASS_SIDE))
+PER_COLUMN = BYPASS_COUNT // 2
+GAP = 6.0
+CAP_PITCH = BYPASS_SIDE + 3.0
+cap_top = RESISTORS[-1]["lower"] - 2.1
+cap_bottom = cap_top - BYPASS_SIDE - (PER_COLUMN - 1) * CAP_PITCH
+INSET = 2.0
+for side in (-1, 1):
+    x0 = -GAP - BYPASS_SIDE if side < 0 else GAP
+    for r in range(PER_COLUMN):
+        place(BYPASS, x0, cap_top - BYPASS_SIDE - r * CAP_PITCH)
+    box("Metal5", x0 - 0.6, cap_bottom - 0.6, x0 + BYPASS_SIDE + 0.6, cap_top + 0.6)
+    box("TopMetal1", x0 + INSET, cap_bottom + INSET, x0 + BYPASS_SIDE - INSET, RESISTORS[side]["lower"])
+
+BRIDGE_INNER = 4.35
+BRIDGES = []
+for r in range(PER_COLUMN):
+    high = cap_top - r * CAP_PITCH
+    low = high - BYPASS_SIDE
+    middle = (high + low) / 2
+    for side, y0, y1 in ((-1, middle + 1.0, high - 1.0), (1, low + 1.0, middle - 1.0)):
+        # side -1: the left bottom plate (d_n) to the right top plate; side 1 the mirror
+        box("Metal5", side * (GAP - 0.6), y0, -side * (GAP - 1.2), y1)
+        box("TopMetal1", side * BRIDGE_INNER, y0, -side * (GAP + INSET + 0.5), y1)
+        count = vias("TopVia1", -4.0, y0, 4.0, y1)
+        BRIDGES.append((side, r, count, y1 - y0))
+
+
+# Tail sinks: slices in two rows, a b a b above and b a b a below, right half mirrored. The
+# drain of each slice rises on a Metal2 plate as wide as the slice to two Metal4 and Metal5
+# buses, which run out to the drain runs at the edges.
 FINGERS = TAIL_FINGERS // TAIL_SLICES
 SLICE = pcell("nmosHV", w=um(TAIL_W / TAIL_SLICES), l=um(1.0), ng=FINGERS)
 PER_ROW = TAIL_SLICES
@@ -358,7 +455,7 @@ SLICE_WIDTH = FINGERS * FINGER_PITCH + 0.3
 SLICE_PITCH = SLICE_WIDTH + 1.6
 CENTRE_GAP = 2.0
 GATE_BAR = (0.3, 0.66)
-DRAIN_BUSES = [(1.3, 2.1), (2.6, 3.4)]
+DRAIN_BUSES = [(1.3, 7.3), (8.0, 14.0)]
 RISER_TOP = FINGER_W + DRAIN_BUSES[-1][1]
 
 
@@ -385,16 +482,21 @@ def source_down(centre, y0):
     box("Metal1", centre - 0.08, y0 - 1.5, centre + 0.08, y0 + 0.1)
 
 
-def drain_up(centre, y0, finger_w, top):
+def drain_up(centre, y0, finger_w, top, plate=None):
     box("Metal1", centre - 0.15, y0, centre + 0.15, y0 + finger_w)
-    vias("Via1", centre - 0.15, y0 + 0.2, centre + 0.15, y0 + finger_w - 0.2)
-    box("Metal2", centre - 0.15, y0, centre + 0.15, y0 + top)
+    count = vias("Via1", centre - 0.15, y0 + 0.2, centre + 0.15, y0 + finger_w - 0.2)
+    x0, x1 = plate if plate else (centre - 0.15, centre + 0.15)
+    box("Metal2", x0, y0, x1, y0 + top)
+    return count
+
+
+TAILS = {"e_p": [], "e_n": []}
 
 
 def tail_row(y0, order, buses):
-    """Gate strap on top, sources down into the ptap strip below, drains up to two Metal4 buses
-    in the given order from the gate up."""
-    tracks = {net: (FINGER_W + low, FINGER_W + high) for net, (low, high) in zip(buses, DRAIN_BUSES)}
+    """Gate strap on top, sources down into the ptap strip below, drains up to two buses in the
+    given order from the gate up."""
+    tracks = {net: (y0 + FINGER_W + low, y0 + FINGER_W + high) for net, (low, high) in zip(buses, DRAIN_BUSES)}
     for i, drain in enumerate(order):
         x0 = slice_left(i)
         mirrored = i >= PER_ROW // 2
@@ -406,76 +508,43 @@ def tail_row(y0, order, buses):
             if (FINGERS - k if mirrored else k) % 2 == 0:
                 source_down(centre, y0)
                 continue
-            drain_up(centre, y0, FINGER_W, RISER_TOP)
+            finger_cuts = drain_up(centre, y0, FINGER_W, RISER_TOP, (x0, x0 + SLICE_WIDTH))
             low, high = tracks[drain]
-            stack(centre - 0.3, y0 + low, centre + 0.3, y0 + high, "Metal2", "Metal4")
-    left, right = slice_left(0) - 2.5, slice_left(PER_ROW - 1) + SLICE_WIDTH + 2.5
+            riser_cuts = stack(x0, low, x0 + SLICE_WIDTH, high, "Metal2", "Metal4")
+            TAILS[drain].append({"x": x0 + SLICE_WIDTH / 2, "y0": y0, "finger_cuts": finger_cuts,
+                                 "riser": riser_cuts, "bus": tracks[drain]})
+    left, right = slice_left(0), slice_left(PER_ROW - 1) + SLICE_WIDTH
     for net, (low, high) in tracks.items():
-        x_left = to_spine(net, -1, y0 + low, y0 + high, "Metal4")
-        x_right = to_spine(net, 1, y0 + low, y0 + high, "Metal4")
-        box("Metal4", x_left - SPINE_WIDTH / 2, y0 + low, x_right + SPINE_WIDTH / 2, y0 + high)
-    return gate_bar(left, right, y0, FINGER_W)
+        side = -1 if net == "e_p" else 1
+        x0, x1 = (-RUN[1], right) if side < 0 else (left, RUN[1])
+        box("Metal4", x0, low, x1, high)
+        box("Metal5", x0, low, x1, high)
+        vias("Via4", max(x0, -RUN[0]), low, min(x1, RUN[0]), high)
+    return gate_bar(left - 2.5, right + 2.5, y0, FINGER_W)
 
 
 half = ["e_p" if k % 2 == 0 else "e_n" for k in range(PER_ROW // 2)]
-upper = half + [partner(net) for net in reversed(half)]
-lower = [partner(net) for net in upper]
-upper_y0 = strip - RISER_TOP - 0.6
+upper_order = half + [("e_n" if net == "e_p" else "e_p") for net in reversed(half)]
+lower_order = [("e_n" if net == "e_p" else "e_p") for net in upper_order]
+upper_y0 = cap_bottom - 0.6 - 1.0 - RISER_TOP
 lower_y0 = upper_y0 - RISER_TOP - 3.2
-trunk_top = tail_row(upper_y0, upper, ["e_p", "e_n"])
+trunk_top = tail_row(upper_y0, upper_order, ["e_p", "e_n"])
 ground_strip(upper_y0 - 1.9)
-tail_row(lower_y0, lower, ["e_n", "e_p"])
+tail_row(lower_y0, lower_order, ["e_n", "e_p"])
 ground_strip(lower_y0 - 1.9)
 
-
-# Degeneration resistors, lying flat, emitter edge up
-RESISTOR = pcell("rppd", w=um(DEGENERATION_W), l=um(DEGENERATION_L))
-resistor_y = lower_y0 - 6.0
-upper_edge = resistor_y + DEGENERATION_L + 0.13
-lower_edge = resistor_y - 0.13
-for side, emitter in ((-1, "e_p"), (1, "e_n")):
-    x0 = -DEGENERATION_W - 2.0 if side < 0 else 2.0
-    place(RESISTOR, x0, resistor_y)
-    box("Metal2", x0 + 0.02, upper_edge, x0 + DEGENERATION_W - 0.02, upper_edge + 1.0)
-    vias("Via1", x0 + 0.02, upper_edge, x0 + DEGENERATION_W - 0.02, upper_edge + 0.3)
-    box("Metal2", x0 + 0.02, lower_edge - 1.0, x0 + DEGENERATION_W - 0.02, lower_edge)
-    vias("Via1", x0 + 0.02, lower_edge - 0.3, x0 + DEGENERATION_W - 0.02, lower_edge)
-    x = spine_x(emitter, side)
-    vias("Via2", x - SPINE_WIDTH / 2, upper_edge + 0.1, x + SPINE_WIDTH / 2, upper_edge + 1.0)
-    spine_reach[(emitter, side, SPINE_START)].append(upper_edge + 0.1)
-
-
-# Emitter bypass: two columns, d_p on top in the left one and d_n on top in the right one
-BYPASS = pcell("cmim", w=um(BYPASS_SIDE), l=um(BYPASS_SIDE))
-PER_COLUMN = BYPASS_COUNT // 2
-COLUMN_GAP = 12.0
-CAP_PITCH = BYPASS_SIDE + 3.0
-cap_top = resistor_y - 11.0
-lowest = cap_top - BYPASS_SIDE - (PER_COLUMN - 1) * CAP_PITCH
-columns = {-1: -COLUMN_GAP / 2 - BYPASS_SIDE, 1: COLUMN_GAP / 2}
-for side, x0 in columns.items():
-    for r in range(PER_COLUMN):
-        place(BYPASS, x0, cap_top - BYPASS_SIDE - r * CAP_PITCH)
-    box("TopMetal1", x0 + 20.0, lowest + 1.0, x0 + BYPASS_SIDE - 20.0, cap_top - 1.0)
-    box("Metal5", x0 + 20.0, lowest, x0 + BYPASS_SIDE - 20.0, cap_top)
-
-    # Top plates up to the resistor's lower edge
-    stack(side * 60.0, cap_top + 2.0, side * 30.0, lower_edge, "Metal2", "Metal5")
-    vias("TopVia1", side * 60.0, cap_top + 2.0, side * 30.0, lower_edge)
-    box("TopMetal1", side * 60.0, cap_top - 5.0, side * 30.0, lower_edge)
-
-# Each net crosses the middle gap once, from its top plates to the other column's bottom plates:
-# d_p above the top row and d_n, turned half a circle, below the bottom row.
-for turn, plate_edge in ((1, cap_top), (-1, lowest)):
-    near, far = turn * 2.5, turn * 5.0
-    box("TopMetal1", -turn * 60.0, plate_edge + near, turn * 20.0, plate_edge + far)
-    box("Metal5", turn * 8.0, plate_edge + turn * 0.6, turn * 20.0, plate_edge + far)
-    vias("TopVia1", turn * 8.0, plate_edge + near, turn * 20.0, plate_edge + far)
-box("TopMetal1", 30.0, lowest - 5.0, 60.0, lowest + 1.0)
+# Drain runs from the emitter plates down the edges to the lowest bus
+run_bottom = lower_y0 + FINGER_W + DRAIN_BUSES[0][0]
+for side in (-1, 1):
+    x0, x1 = sorted((side * RUN[0], side * RUN[1]))
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        box(metal, x0, run_bottom, x1, RESISTORS[side]["upper"] + 1.0)
+    for name in ("Via2", "Via3", "Via4"):
+        vias(name, x0, run_bottom, x1, RESISTORS[side]["upper"] - 0.5)
 
 
 # Mirror tree: reference and ladder mirror beside the filter
-mirror_top = lowest - 8.0
+mirror_top = lower_y0 - 8.0
 y_m = mirror_top - 22.5
 REFERENCE = pcell("nmosHV", w=um(MIRROR_FINGER_W), l=um(1.0), ng=1)
 LADDER = pcell("nmosHV", w=um(2 * MIRROR_FINGER_W), l=um(1.0), ng=2)
@@ -512,37 +581,300 @@ ground_strip(y_m - 9.0)
 
 # Ground rails join every strip at both edges
 for side in (-1, 1):
-    box("Metal1", side * GROUND_EDGE, min(ground_strips) + 0.1, side * (GROUND_EDGE - 1.0), max(ground_strips) + 0.7)
+    box("Metal1", side * EDGE, min(GROUND_STRIPS) + 0.1, side * (EDGE - 1.0), max(GROUND_STRIPS) + 0.7)
 
 
-# Spines, drawn once every connection is known. The four spines of a pair span the same height,
-# the union of what each of them reaches.
-def spine_span(net, start):
-    keys = [(one, side, start) for one in (net, partner(net)) for side in (-1, 1)]
-    ys = [y for key in keys for y in spine_reach.get(key, [])]
-    return min(ys), max(ys)
-
-
-for (net, side, start) in spine_reach:
-    x = spine_x(net, side, start)
-    low, high = spine_span(net, start)
-    box("Metal3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
-
-
-# Ports and probed nets
-PORTS = ["out_p", "out_n", "ilo_p", "ilo_n", "qlo_p", "qlo_n", "ifb_p", "ifb_n"]
-for net in PORTS + ["m_p", "m_n", "c_p", "c_n", "e_p", "e_n"]:
-    side = -1 if (net, -1, SPINE_START) in spine_reach or (net, -1, NARROW_START) in spine_reach else 1
-    start = max((key[2] for key in spine_reach if key[:2] == (net, side)), key=lambda one: spine_span(net, one)[1])
-    label(net, "Metal3", spine_x(net, side, start), spine_span(net, start)[1] - 0.3, net in PORTS)
-label("d_p", "TopMetal1", -45.0, lower_edge - 1.0, False)
-label("d_n", "TopMetal1", 45.0, lower_edge - 1.0, False)
+# Ports at the ends of their bars, on the core's edge, and the probed inner nets where the
+# device terminals meet the route
+centre_p = (column_x(0) + column_x(COLUMNS // 2 - 1)) / 2
+for side, suffix in ((-1, "p"), (1, "n")):
+    x = side * abs(centre_p)
+    label(f"e_{suffix}", "Metal2", x, plate_top - 0.5, False)
+    label(f"c_{suffix}", "Metal2", x, c_low + 0.6, False)
+    label(f"d_{suffix}", "TopMetal1", x, RESISTORS[side]["lower"] + D_STACK / 2, False)
+    label(f"m_{suffix}", "Metal5", x, sum(BARS[f"m_{suffix}"][2:4]) / 2, False)
 label("iref", "Metal2", -9.0, y_m + 3.72, True)
 label("ilad", "Metal2", 7.53, y_m + 10.0, True)
 label("nbias", "Metal1", 3.0, y_m + 20.48, True)
-label("gnd", "Metal1", 0.0, max(ground_strips) + 0.4, True)
-box("Metal1", -GROUND_EDGE, 12.0, -GROUND_EDGE + 2.0, 13.0)
-label("vcc", "Metal1", -GROUND_EDGE + 1.0, 12.5, True)
+label("gnd", "Metal1", 0.0, max(GROUND_STRIPS) + 0.4, True)
+box("Metal1", -EDGE, core_top - 2.0, -EDGE + 2.0, core_top - 1.0)
+label("vcc", "Metal1", -EDGE + 1.0, core_top - 1.5, True)
+
+
+
+# Wire resistance of every signal path, from the geometry drawn above. Each path is a network
+# of squares and cuts; its current is shared equally by the device terminals at each end, and
+# the figure is the drop from the mean of one end to the mean of the other per ampere.
+M1, M2, M3, M4, M5, TM1 = (SHEETS[name] for name in METALS)
+TERMINAL_POINTS = 16
+COLLECTOR_LINK = strip(COLLECTOR_BAND[0] - 0.925, 0.59, [M1])
+BASE_LINK = strip(-0.975 - BASE_BAND[1], 0.58, [M1])
+BAND_WIDTH = {band: x1 - x0 for band, (x0, x1) in (("e", EMITTER_BAND), ("c", COLLECTOR_BAND), ("b", BASE_BAND))}
+BAND_SHEET = {"e": [M2], "c": [M2], "b": [M3]}
+
+
+def column(network, tag, ys, which, device_ohm, end_y, wide_from=None, wide=None):
+    """The devices of one column on their strap, and the strap on to end_y, at the given
+    width past wide_from. Returns the device nodes and the end node."""
+    width, sheets = BAND_WIDTH[which], BAND_SHEET[which]
+    devices = []
+    for r, y in enumerate(ys):
+        network.add((tag, "device", r), (tag, r), device_ohm)
+        devices.append((tag, "device", r))
+        if r:
+            network.add((tag, r - 1), (tag, r), strip(PITCH_Y, width, sheets))
+    near = 0 if end_y > ys[0] else len(ys) - 1
+    start = ys[near]
+    if wide_from is not None:
+        network.add((tag, near), (tag, "wide"), strip(abs(wide_from - start), width, sheets))
+        network.add((tag, "wide"), (tag, "end"), strip(abs(end_y - wide_from), wide, sheets))
+    else:
+        network.add((tag, near), (tag, "end"), strip(abs(end_y - start), width, sheets))
+    return devices, (tag, "end")
+
+
+def bar_line(network, net, points):
+    """A horizontal bar through the given x positions: Metal5, and where the bar has it,
+    TopMetal1 joined to it by the bar's share of cuts at each position."""
+    x0, x1, y0, y1, count = BARS[net]
+    xs = sorted(set(points))
+    for left, right in zip(xs, xs[1:]):
+        network.add((net, "m5", left), (net, "m5", right), strip(right - left, y1 - y0, [M5]))
+        if count:
+            network.add((net, "tm1", left), (net, "tm1", right), strip(right - left, y1 - y0, [TM1]))
+    if count:
+        edges = [xs[0]] + [(a + b) / 2 for a, b in zip(xs, xs[1:])] + [xs[-1]]
+        for x, left, right in zip(xs, edges, edges[1:]):
+            share = max(right - left, 0.84) / (x1 - x0)
+            network.add((net, "m5", x), (net, "tm1", x), cuts(max(count * share, 1.0), VIA_OHMS["TopVia1"]))
+
+
+def port(network, net, points):
+    stub = STUBS[net]
+    bar_line(network, net, points + [stub["x"]])
+    network.add((net, "tm1", stub["x"]), (net, "port"), strip(stub["length"], stub["width"], [TM1]))
+    return [(net, "port")]
+
+
+def quad_output(net):
+    """Collectors of the I quad to their port: straps, bar and stub."""
+    network, sources, points = Network(), [], []
+    y0, y1 = BARS[net][2:4]
+    for k, device in enumerate(I_PLAN):
+        if I_DEVICES[device][0] != net:
+            continue
+        devices, end = column(network, ("i", k), i_rows, "c", ARRAYS["i"]["vias"]["c"] + COLLECTOR_LINK,
+                              (y0 + y1) / 2, wide_y, WIDE_COLLECTOR[1] - WIDE_COLLECTOR[0])
+        network.add(end, (net, "m5", column_x(k)), TAPS[("i", "c", k)])
+        sources += devices
+        points.append(column_x(k))
+    return network, sources, port(network, net, points)
+
+
+def quad_bases(net, name, plan, devices, rows):
+    network, sources, points = Network(), [], []
+    y0, y1 = BARS[net][2:4]
+    for k, device in enumerate(plan):
+        if devices[device][1] != net:
+            continue
+        wide = (exit_y, WIDE_BASE[1] - WIDE_BASE[0]) if name == "i" else (None, None)
+        ends, end = column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2, *wide)
+        network.add(end, (net, "m5", column_x(k)), TAPS[(name, "b", k)])
+        sources += ends
+        points.append(column_x(k))
+    return network, sources, port(network, net, points)
+
+
+def m_path(net):
+    network, sources, sinks, points = Network(), [], [], []
+    y0, y1 = BARS[net][2:4]
+    middle = (y0 + y1) / 2
+    jog = gap_low + JOG / 2
+    for k in range(COLUMNS):
+        if I_DEVICES[I_PLAN[k]][2] != net:
+            continue
+        emitters, upper = column(network, ("i", k), i_rows, "e", ARRAYS["i"]["vias"]["e"], gap_high)
+        network.add(upper, ("g1", k), strip(gap_high - middle, BAND_WIDTH["e"], [M2, M3]))
+        network.add(("g1", k), ("jog", k), strip(middle - jog, BAND_WIDTH["e"], [M2, M3])
+                    + strip(COLLECTOR_BAND[0] - EMITTER_BAND[0], JOG, [M2]))
+        collectors, lower = column(network, ("q", k), q_rows, "c", ARRAYS["q"]["vias"]["c"] + COLLECTOR_LINK, jog)
+        network.add(("jog", k), lower, strip(0.1, BAND_WIDTH["c"], [M2]))
+        network.add(("g1", k), (net, "m5", column_x(k)), TAPS[("m", k)])
+        sources += emitters
+        sinks += collectors
+        points.append(column_x(k))
+    bar_line(network, net, points)
+    return network, sources, sinks
+
+
+def c_path(side):
+    net = "c_p" if side < 0 else "c_n"
+    network, sources, sinks, points = Network(), [], [], []
+    middle = c_low + C_PLATE / 2
+    for k in range(COLUMNS):
+        if Q_DEVICES[Q_PLAN[k]][2] != net:
+            continue
+        emitters, upper = column(network, ("q", k), q_rows, "e", ARRAYS["q"]["vias"]["e"], middle)
+        collectors, lower = column(network, ("if", k), if_rows, "c", ARRAYS["if"]["vias"]["c"] + COLLECTOR_LINK, middle)
+        network.add(upper, ("plate", k), strip(0.5, BAND_WIDTH["e"], [M2]))
+        network.add(lower, ("plate", k), strip(COLLECTOR_BAND[0] - EMITTER_BAND[1], C_PLATE, [M2]))
+        sources += emitters
+        sinks += collectors
+        points.append(k)
+    for left, right in zip(points, points[1:]):
+        network.add(("plate", left), ("plate", right), strip(column_x(right) - column_x(left), C_PLATE, [M2]))
+    return network, sources, sinks
+
+
+def emitter_plate(network, side):
+    """The IF emitters of one side on the plate over the degeneration resistor. Returns the
+    device nodes, the nodes where the columns meet the plate and the resistor's terminal points."""
+    emitter = "e_p" if side < 0 else "e_n"
+    resistor = RESISTORS[side]
+    top_y, bottom_y = resistor["plate"]
+    height = top_y - bottom_y
+    sheets = [M2, M3, M4]
+    devices, entries = [], []
+    x0, x1 = resistor["x"]
+    share = (x1 - x0) / TERMINAL_POINTS
+    terminals = [x0 + (j + 0.5) * share for j in range(TERMINAL_POINTS)]
+    xs = list(terminals) + [-side * -(RUN[0] + RUN[1]) / 2]
+    for k in range(COLUMNS):
+        if IF_DEVICES[IF_PLAN[k]][2] != emitter:
+            continue
+        found, end = column(network, ("if", k), if_rows, "e", ARRAYS["if"]["vias"]["e"], top_y)
+        network.add(end, ("plate", column_x(k)), strip(height / 2, PITCH_X, sheets))
+        devices += found
+        entries.append(("plate", column_x(k)))
+        xs.append(column_x(k))
+    xs = sorted(set(xs))
+    for left, right in zip(xs, xs[1:]):
+        network.add(("plate", left), ("plate", right), strip(right - left, height, sheets))
+    sinks = []
+    for j, x in enumerate(terminals):
+        network.add(("plate", x), ("upper", j), resistor["emitter_cuts"] * TERMINAL_POINTS
+                    + strip(height / 2, share, sheets) + strip(TERMINAL / 2, share, [M1]))
+        sinks.append(("upper", j))
+    return devices, entries, sinks
+
+
+def d_path(side):
+    """From the resistor's lower terminal through the stack to the bypass plates: the top
+    plates of this side's column and, over the bridges, the bottom plates of the other."""
+    network = Network()
+    resistor = RESISTORS[side]
+    x0, x1 = resistor["x"]
+    share = (x1 - x0) / TERMINAL_POINTS
+    sources = []
+    plate_x = sorted((-GAP - BYPASS_SIDE + INSET, -GAP - INSET) if side < 0 else (GAP + INSET, GAP + BYPASS_SIDE - INSET))
+    plate_w = plate_x[1] - plate_x[0]
+    for j in range(TERMINAL_POINTS):
+        x = x0 + (j + 0.5) * share
+        network.add(("lower", j), ("stack", j), strip(D_STACK / 2, share, [M1]) + resistor["d_stack"] * TERMINAL_POINTS)
+        if j:
+            network.add(("stack", j - 1), ("stack", j), strip(share, D_STACK, [TM1]))
+        if plate_x[0] <= x <= plate_x[1]:
+            network.add(("stack", j), ("top", -1), strip(D_STACK / 2, share, [TM1]))
+        sources.append(("lower", j))
+    sinks = []
+    y = resistor["lower"]
+    for r in range(PER_COLUMN):
+        centre = cap_top - BYPASS_SIDE / 2 - r * CAP_PITCH
+        network.add(("top", r - 1), ("top", r), strip(y - centre, plate_w, [TM1]))
+        y = centre
+        sinks.append(("top", r))
+        bridge = next(b for b in BRIDGES if b[0] == -side and b[1] == r)
+        _, _, count, height = bridge
+        network.add(("top", r), ("bridge", r), strip(GAP + INSET, height, [TM1]) + cuts(count, VIA_OHMS["TopVia1"])
+                    + strip(GAP - 0.6, height, [M5]))
+        network.add(("bridge", r), ("bottom", r), strip(BYPASS_SIDE / 2, BYPASS_SIDE, [M5]))
+        if r:
+            network.add(("bottom", r - 1), ("bottom", r), strip(CAP_PITCH, BYPASS_SIDE + 1.2, [M5]))
+        sinks.append(("bottom", r))
+    return network, sources, sinks
+
+
+def sink_run(side):
+    """DC path of one tail sink: its drain fingers, risers and buses, the drain run at the edge
+    and the emitter plate to the IF columns."""
+    emitter = "e_p" if side < 0 else "e_n"
+    network = Network()
+    devices, entries, _ = emitter_plate(network, side)
+    run_x = side * (RUN[0] + RUN[1]) / 2
+    run_w = RUN[1] - RUN[0]
+    run_sheets = [M2, M3, M4, M5]
+    run_points = [RESISTORS[side]["upper"]]
+    sources = []
+    buses = {}
+    for n, drain in enumerate(TAILS[emitter]):
+        low, high = drain["bus"]
+        segments = 5
+        pitch = FINGER_W / segments
+        for i in range(segments):
+            node = ("finger", n, i)
+            network.add(("drain", n, i), node, cuts(drain["finger_cuts"] / segments, VIA_OHMS["Via1"]))
+            sources.append(("drain", n, i))
+            if i:
+                network.add(("finger", n, i - 1), node, strip(pitch, SLICE_WIDTH, [M2]))
+        riser = strip((low + high) / 2 - (drain["y0"] + FINGER_W - pitch / 2), SLICE_WIDTH, [M2])
+        network.add(("finger", n, segments - 1), ("bus", low, drain["x"]), riser + drain["riser"])
+        buses.setdefault(low, {"height": high - low, "xs": []})["xs"].append(drain["x"])
+    for low, bus in buses.items():
+        xs = sorted(set(bus["xs"] + [run_x]))
+        for left, right in zip(xs, xs[1:]):
+            network.add(("bus", low, left), ("bus", low, right), strip(right - left, bus["height"], [M4, M5]))
+        network.add(("bus", low, run_x), ("run", low), strip(bus["height"] / 2, run_w, run_sheets))
+        run_points.append(low)
+    ys = sorted(set(run_points))
+    for lower, upper in zip(ys, ys[1:]):
+        network.add(("run", lower), ("run", upper), strip(upper - lower, run_w, run_sheets))
+    network.add(("run", RESISTORS[side]["upper"]), ("plate", run_x), strip(1.0, run_w, run_sheets))
+    return network.effective(sources, entries)
+
+
+rows = []
+for side, suffix in ((-1, "p"), (1, "n")):
+    network = Network()
+    devices, _, terminals = emitter_plate(network, side)
+    emitter_side = network.effective(devices, terminals)
+    network, sources, sinks = d_path(side)
+    rows.append((f"e_{suffix}", "IF emitters to degeneration", emitter_side, None))
+    rows.append((f"d_{suffix}", "degeneration to bypass", network.effective(sources, sinks), None))
+    rows.append((f"e_{suffix} + d_{suffix}", "IF emitter path, one side", emitter_side + network.effective(sources, sinks), BUDGETS["e"]))
+for net in ("out_p", "out_n"):
+    network, sources, sinks = quad_output(net)
+    rows.append((net, "I collectors to port", network.effective(sources, sinks), BUDGETS["out"]))
+for net in ("m_p", "m_n"):
+    network, sources, sinks = m_path(net)
+    rows.append((net, "I emitters to Q collectors", network.effective(sources, sinks), BUDGETS["m"]))
+for side in (-1, 1):
+    network, sources, sinks = c_path(side)
+    rows.append((f"c_{'p' if side < 0 else 'n'}", "Q emitters to IF collectors", network.effective(sources, sinks), BUDGETS["c"]))
+for net in ("ilo_p", "ilo_n"):
+    network, sources, sinks = quad_bases(net, "i", I_PLAN, I_DEVICES, i_rows)
+    rows.append((net, "I bases to port", network.effective(sources, sinks), BUDGETS["ilo"]))
+for net in ("qlo_p", "qlo_n"):
+    network, sources, sinks = quad_bases(net, "q", Q_PLAN, Q_DEVICES, q_rows)
+    rows.append((net, "Q bases to port", network.effective(sources, sinks), BUDGETS["qlo"]))
+
+print("| path | from, to | wire ohm | budget ohm |")
+print("|---|---|---|---|")
+over = []
+for net, what, ohm, budget in rows:
+    print(f"| {net} | {what} | {ohm:.3f} | {'' if budget is None else f'{budget:.1f}'} |")
+    if budget is not None and ohm > budget:
+        over.append(f"{net} {ohm:.3f} ohm (budget {budget} ohm)")
+print()
+print("| tail sink | drain run ohm | drop at 6.69 mA, mV |")
+print("|---|---|---|")
+for side, net in ((-1, "e_p"), (1, "e_n")):
+    ohm = sink_run(side)
+    print(f"| {net} | {ohm:.3f} | {ohm * TAIL_CURRENT * 1e3:.2f} |")
+
+if over:
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
+    sys.exit("ostmix_core.py: over budget, no GDS written: " + "; ".join(over))
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
