@@ -60,8 +60,16 @@ meas tran vcb_min_i_v min vcb_i from=$&t_start to=$&t_end
 meas tran vce_min_fol_v min vce_fol from=$&t_start to=$&t_end
 meas tran vcb_min_fol_v min vcb_fol from=$&t_start to=$&t_end
 
+* lowest drain voltage of the two tail sinks over the same periods. On the schematic core and
+* with a capacitance-only extraction each sink's drain is the e_p or e_n net itself, so the
+* figure leaves out the drop along the drawn drain runs (7.5 mV at 6.69 mA, from the table that
+* layout/ostmix_core.py prints), and the sinks' own Vds is that much lower. With a resistive
+* extraction e_p and e_n are read where the IF emitters meet their plates, still before the run.
+let vds_sink = lower(v(xdut.xcore.e_p), v(xdut.xcore.e_n))
+meas tran sink_vds_min_v min vds_sink from=$&t_start to=$&t_end
+
 * Printed again, so that a measure that found nothing voids the run instead of keeping an old value
-print vce_min_if_v vcb_min_if_v vce_min_q_v vcb_min_q_v vce_min_i_v vcb_min_i_v vce_min_fol_v vcb_min_fol_v
+print vce_min_if_v vcb_min_if_v vce_min_q_v vcb_min_q_v vce_min_i_v vcb_min_i_v vce_min_fol_v vcb_min_fol_v sink_vds_min_v
 
 * bias drift of the quad bases, common mode, last period against the one before
 let cm_i = (v(xdut.ilo_p) + v(xdut.ilo_n))/2
