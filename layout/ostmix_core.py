@@ -288,55 +288,103 @@ def tap(x0, x1, strap, y0, y1):
 
 TAPS = {}
 
-# I quad, from row 0 at y = 0 down, with its output and base bars above it. Out of the array
-# the collector and base straps widen.
+# I quad, from row 0 at y = 0 down. Its output and base bars are TopMetal1 laid over the array,
+# one over each row, ilo_p, out_p, out_n and ilo_n from the top, so that every collector and
+# base strap is tapped part way along its own column. Each bar runs on to its side of the core
+# as the port, and widens there where the bars of the other side have ended.
 I_ROWS = I_COUNT // (COLUMNS // 4)
 Q_ROWS = Q_COUNT // (COLUMNS // 4)
 IF_ROWS = IF_COUNT // (COLUMNS // 2)
 BAR_GAP = 2.5
-OUT_BAR = 5.0
-WIDE_COLLECTOR = (COLLECTOR_BAND[1] - 2.4, COLLECTOR_BAND[1])
 M_BAR = 3.0
 BASE_BAR = 3.0
-WIDE_BASE = (BASE_BAND[0], BASE_BAND[1] + 0.6)
+OVER_BAR = 5.0
+I_BARS = ["ilo_p", "out_p", "out_n", "ilo_n"]
+assert len(I_BARS) == I_ROWS
 
 i_rows = array("i", 0.0, I_PLAN, I_DEVICES, I_ROWS)
 ground_strip(i_rows[0] + 5.36)
-level = i_rows[0] + 7.3
-for net, height, gap in (("out_n", OUT_BAR, BAR_GAP), ("out_p", OUT_BAR, 6.0), ("ilo_n", BASE_BAR, BAR_GAP),
-                         ("ilo_p", BASE_BAR, BAR_GAP)):
-    bar(net, level, level + height)
-    level += height + gap
-core_top = level - BAR_GAP + 1.0
-stub_out("ilo_p", BARS["ilo_n"][2], BARS["ilo_p"][3])
-stub_out("ilo_n", BARS["ilo_n"][2], BARS["ilo_p"][3])
-stub_out("out_p", BARS["out_n"][2], BARS["out_p"][3])
-stub_out("out_n", BARS["out_n"][2], BARS["out_p"][3])
-exit_y = i_rows[0] + CELL_TOP + 0.3
-wide_y = i_rows[0] + COLLECTOR_REACH[1] - 0.5
-# Every collector strap runs up past both output bars, so that out_p and out_n see the same.
+core_top = i_rows[0] + 9.0
+for net, y in zip(I_BARS, i_rows):
+    side = -1 if net.endswith("_p") else 1
+    x0, x1 = (-EDGE, ARRAY_SPAN[1]) if side < 0 else (ARRAY_SPAN[0], EDGE)
+    box("TopMetal1", x0, y - OVER_BAR / 2, x1, y + OVER_BAR / 2)
+    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - OVER_BAR / 2, y + OVER_BAR / 2, None)
+for side, nets in ((-1, ("ilo_p", "out_p")), (1, ("ilo_n", "out_n"))):
+    # the outer stub takes the heights of the far side's two bars
+    rows = [BARS[net][2:4] for net in I_BARS if (net.endswith("_p")) != (side < 0)]
+    low, high = min(y for span in rows for y in span), max(y for span in rows for y in span)
+    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), low, side * EDGE, high)
+    outer = nets[1]
+    y0, y1 = BARS[outer][2:4]
+    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), min(y0, low), side * EDGE, max(y1, high))
+    for net in nets:
+        y0, y1 = BARS[net][2:4]
+        width = (max(y1, high) - min(y0, low)) if net == outer else (y1 - y0)
+        STUBS[net] = {"x": side * ARRAY_SPAN[1], "landing": None, "length": EDGE - ARRAY_SPAN[1], "width": width}
+        label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
 for k, device in enumerate(I_PLAN):
     collector, base, _ = I_DEVICES[device]
-    band(k, "c", wide_y, BARS["out_p"][3], WIDE_COLLECTOR)
-    TAPS[("i", "c", k)] = tap(*at(k, WIDE_COLLECTOR), "Metal2", *BARS[collector][2:4])
-    band(k, "b", i_rows[0] + BASE_REACH[0], exit_y + 0.5)
-    band(k, "b", exit_y, BARS[base][3], WIDE_BASE)
-    TAPS[("i", "b", k)] = tap(*at(k, WIDE_BASE), "Metal3", *BARS[base][2:4])
+    y0, y1 = BARS[collector][2:4]
+    x0, x1 = at(k, COLLECTOR_BAND)
+    ohm = cuts(vias("Via2", x0, y0, x1, y1), VIA_OHMS["Via2"])
+    x0, x1 = at(k, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
+    TAPS[("i", "c", k)] = ohm + stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
+    y0, y1 = BARS[base][2:4]
+    x0, x1 = at(k, (BASE_BAND[0], EMITTER_BAND[1]))
+    TAPS[("i", "b", k)] = stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
+
+
+# Grounded Metal5 shields just beyond the outer rows of the I quad give ilo_p and ilo_n the same
+# neighbours, and the one under ilo_n keeps it off the m_p bar.
+SHIELD = (3.8, 4.8)
+SHIELDS = [(i_rows[0] + SHIELD[0], i_rows[0] + SHIELD[1], i_rows[0] + 5.36),
+           (i_rows[-1] - SHIELD[1], i_rows[-1] - SHIELD[0], None)]
+for y0, y1, _ in SHIELDS:
+    box("Metal5", ARRAY_SPAN[0] - 3.0, y0, ARRAY_SPAN[1] + 3.0, y1)
 
 
 # Gap between the I and Q quads. Each column's emitter strap runs down on Metal2 and Metal3 to
 # a Metal2 jog just over the Q quad, where it meets the collector strap of the device below.
-# The m bars only join the columns; the qlo bars lie lowest.
-gap_high = i_rows[-1] + CELL_BOTTOM - 0.3
-level = gap_high
-for net, height in (("m_p", M_BAR), ("m_n", M_BAR), ("qlo_n", BASE_BAR), ("qlo_p", BASE_BAR)):
-    bar(net, level - height, level, top_metal=net.startswith("qlo"))
+# The m bars only join the columns. They share two tracks and change places in the middle,
+# m_p on the upper track on the left and m_n on the right, so that the two halves of the core
+# stay mirror images. m_p crosses on Metal5 and m_n under it on Metal4. Below them lie the qlo
+# bars, and every base strap runs up to the top of both.
+gap_high = i_rows[-1] - SHIELD[1] - 0.8
+M_TRACKS = {"upper": (gap_high - M_BAR, gap_high), "lower": (gap_high - 2 * M_BAR - BAR_GAP, gap_high - M_BAR - BAR_GAP)}
+CROSS = 1.2
+
+
+def m_track(net, k):
+    return M_TRACKS["upper" if (net == "m_p") == (k < COLUMNS // 2) else "lower"]
+
+
+(upper_low, upper_high), (lower_low, lower_high) = M_TRACKS["upper"], M_TRACKS["lower"]
+box("Metal5", ARRAY_SPAN[0], upper_low, CROSS, upper_high)
+box("Metal5", CROSS - 1.0, lower_low, CROSS, upper_high)
+box("Metal5", CROSS - 1.0, lower_low, ARRAY_SPAN[1], lower_high)
+box("Metal5", ARRAY_SPAN[0], lower_low, -CROSS, lower_high)
+box("Metal5", CROSS + 0.6, upper_low, ARRAY_SPAN[1], upper_high)
+box("Metal4", -CROSS - 0.6, lower_low, 2.6, upper_high)
+M_CROSS_CUTS = (vias("Via4", -CROSS - 0.6, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high))
+BARS["m_p"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
+BARS["m_n"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
+level = lower_low - BAR_GAP
+for net, height in (("qlo_p", BASE_BAR), ("qlo_n", BASE_BAR)):
+    bar(net, level - height, level)
     level -= height + BAR_GAP
 gap_low = level + BAR_GAP - 1.5
 q_top = gap_low - 0.3 - CELL_TOP
 ground_strip((gap_high + gap_low) / 2 - 0.4)
-stub_out("qlo_p", BARS["qlo_p"][2], BARS["m_p"][3])
-stub_out("qlo_n", BARS["qlo_p"][2], BARS["m_p"][3])
+stub_out("qlo_p", BARS["qlo_n"][2], BARS["qlo_p"][3])
+stub_out("qlo_n", BARS["qlo_n"][2], BARS["qlo_p"][3])
+g1_strip = (gap_high + gap_low) / 2 - 0.4
+for y0, y1, strip_y in SHIELDS:
+    strip_y = g1_strip if strip_y is None else strip_y
+    for side in (-1, 1):
+        x0, x1 = sorted((side * (ARRAY_SPAN[1] + 1.0), side * (ARRAY_SPAN[1] + 3.0)))
+        box("Metal1", x0, min(y0, strip_y + 0.1), x1, max(y1, strip_y + 0.7))
+        stack(x0, y0, x1, y1, "Metal1", "Metal5")
 JOG = 1.2
 JOINS = {}
 
@@ -348,9 +396,8 @@ for k, device in enumerate(Q_PLAN):
     JOINS[("m", k)] = cuts(vias("Via2", x0, gap_low, x1, gap_high), VIA_OHMS["Via2"])
     band(k, "c", q_rows[0], gap_low + JOG)
     band(k, "c", gap_low, gap_low + JOG, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
-    y0, y1 = BARS[collector][2:4]
-    TAPS[("m", k)] = tap(x0, x1, "Metal3", y0, y1)
-    band(k, "b", q_rows[0] + BASE_REACH[0], BARS[base][3])
+    TAPS[("m", k)] = tap(x0, x1, "Metal3", *m_track(collector, k))
+    band(k, "b", q_rows[0] + BASE_REACH[0], BARS["qlo_p"][3])
     TAPS[("q", "b", k)] = tap(*at(k, BASE_BAND), "Metal3", *BARS[base][2:4])
 
 
@@ -656,19 +703,43 @@ def port(network, net, points):
     return [(net, "port")]
 
 
+def tapped_column(network, tag, ys, which, device_ohm, tap_y):
+    """The devices of one column on their strap, with the strap's node nearest tap_y."""
+    width, sheets = BAND_WIDTH[which], BAND_SHEET[which]
+    devices = []
+    for r, y in enumerate(ys):
+        network.add((tag, "device", r), (tag, r), device_ohm)
+        devices.append((tag, "device", r))
+        if r:
+            network.add((tag, r - 1), (tag, r), strip(PITCH_Y, width, sheets))
+    nearest = min(range(len(ys)), key=lambda r: abs(ys[r] - tap_y))
+    return devices, (tag, nearest)
+
+
+def over_bar(network, net, points):
+    """A TopMetal1 bar over the I quad through the given x positions, and its stub."""
+    stub = STUBS[net]
+    y0, y1 = BARS[net][2:4]
+    xs = sorted(set(points + [stub["x"]]))
+    for left, right in zip(xs, xs[1:]):
+        network.add((net, "tm1", left), (net, "tm1", right), strip(right - left, y1 - y0, [TM1]))
+    network.add((net, "tm1", stub["x"]), (net, "port"), strip(stub["length"], stub["width"], [TM1]))
+    return [(net, "port")]
+
+
 def quad_output(net):
-    """Collectors of the I quad to their port: straps, bar and stub."""
+    """Collectors of the I quad to their port: straps, taps, bar and stub."""
     network, sources, points = Network(), [], []
     y0, y1 = BARS[net][2:4]
     for k, device in enumerate(I_PLAN):
         if I_DEVICES[device][0] != net:
             continue
-        devices, end = column(network, ("i", k), i_rows, "c", ARRAYS["i"]["vias"]["c"] + COLLECTOR_LINK,
-                              (y0 + y1) / 2, wide_y, WIDE_COLLECTOR[1] - WIDE_COLLECTOR[0])
-        network.add(end, (net, "m5", column_x(k)), TAPS[("i", "c", k)])
+        devices, node = tapped_column(network, ("i", k), i_rows, "c", ARRAYS["i"]["vias"]["c"] + COLLECTOR_LINK,
+                                      (y0 + y1) / 2)
+        network.add(node, (net, "tm1", column_x(k)), TAPS[("i", "c", k)])
         sources += devices
         points.append(column_x(k))
-    return network, sources, port(network, net, points)
+    return network, sources, over_bar(network, net, points)
 
 
 def quad_bases(net, name, plan, devices, rows):
@@ -677,22 +748,26 @@ def quad_bases(net, name, plan, devices, rows):
     for k, device in enumerate(plan):
         if devices[device][1] != net:
             continue
-        wide = (exit_y, WIDE_BASE[1] - WIDE_BASE[0]) if name == "i" else (None, None)
-        ends, end = column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2, *wide)
-        network.add(end, (net, "m5", column_x(k)), TAPS[(name, "b", k)])
+        if name == "i":
+            ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
+            network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
+        else:
+            ends, end = column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
+            network.add(end, (net, "m5", column_x(k)), TAPS[(name, "b", k)])
         sources += ends
         points.append(column_x(k))
+    if name == "i":
+        return network, sources, over_bar(network, net, points)
     return network, sources, port(network, net, points)
 
 
 def m_path(net):
     network, sources, sinks, points = Network(), [], [], []
-    y0, y1 = BARS[net][2:4]
-    middle = (y0 + y1) / 2
     jog = gap_low + JOG / 2
     for k in range(COLUMNS):
         if I_DEVICES[I_PLAN[k]][2] != net:
             continue
+        middle = sum(m_track(net, k)) / 2
         emitters, upper = column(network, ("i", k), i_rows, "e", ARRAYS["i"]["vias"]["e"], gap_high)
         network.add(upper, ("g1", k), strip(gap_high - middle, BAND_WIDTH["e"], [M2, M3]))
         network.add(("g1", k), ("jog", k), strip(middle - jog, BAND_WIDTH["e"], [M2, M3])
@@ -703,7 +778,19 @@ def m_path(net):
         sources += emitters
         sinks += collectors
         points.append(column_x(k))
-    bar_line(network, net, points)
+    left = sorted(x for x in points if x < 0)
+    right = sorted(x for x in points if x > 0)
+    for xs in (left, right):
+        for a, b in zip(xs, xs[1:]):
+            network.add((net, "m5", a), (net, "m5", b), strip(b - a, M_BAR, [M5]))
+    rise = upper_high - lower_low
+    if net == "m_p":
+        crossing = strip(CROSS - left[-1], M_BAR, [M5]) + strip(rise, 1.0, [M5]) + strip(right[0] - CROSS + 1.0, M_BAR, [M5])
+    else:
+        crossing = (strip(-CROSS - left[-1], M_BAR, [M5]) + cuts(M_CROSS_CUTS[0], VIA_OHMS["Via4"])
+                    + strip(2.2 + CROSS, rise, [M4]) + cuts(M_CROSS_CUTS[1], VIA_OHMS["Via4"])
+                    + strip(right[0] - CROSS - 0.6, M_BAR, [M5]))
+    network.add((net, "m5", left[-1]), (net, "m5", right[0]), crossing)
     return network, sources, sinks
 
 
