@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot clean
+.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot rc-check clean
 
 help:
 	@echo "make build             remake and compare the fT tables and stress probes, draw the core, compile the model"
@@ -15,6 +15,7 @@ help:
 	@echo "make lo-swing          quad drive at LO 0 and -3 dBm"
 	@echo "make lo-ac             LO-path loop impedance, supply impedance and load band at three corners"
 	@echo "make rtot              emitter resistance of one IF side, on the schematic"
+	@echo "make rc-check          conversion with the core extracted with wire resistance, against capacitance only"
 	@echo "make crossings         the shortest benches at the crossings, as a table"
 	@echo "make leakage-64        the leakage bench over 64 mismatch samples"
 	@echo "make leakage-nominal   2fLO output of the extracted core with no mismatch"
@@ -138,6 +139,18 @@ crossings:
 	signoff sim benches/design.toml conversion stability --corner $(CROSSINGS) -j 4 --out build/signoff/crossings > build/crossings.log || status=1; \
 	signoff sim benches/design.toml stress --corner slow_bcs_cold_3v6 --out build/signoff/crossings.stress > build/crossings_stress.log || status=1; \
 	$(PYTHON) -m ostmix.crossings build/crossings.log build/crossings_stress.log --columns $(CROSSING_COLUMNS) || status=1; \
+	exit $$status
+
+# conversion with the core extracted with its wire resistance beside the capacitance-only
+# extraction of sign-off, at tt and fast_hot; a gain difference over 0.5 dB or a missing
+# figure fails the target once the table is printed
+RC_CORNERS := tt,fast_hot
+rc-check: layout
+	mkdir -p build
+	status=0; \
+	signoff sim benches/rc.toml conversion --corner $(RC_CORNERS) -j 2 --out build/signoff/rc-check > build/rc_check.log || status=1; \
+	signoff sim signoff/ostmix.toml conversion --corner $(RC_CORNERS) -j 2 --out build/signoff/rc-check-c > build/rc_check_c.log || status=1; \
+	$(PYTHON) -m ostmix.rc_check build/rc_check_c.log build/rc_check.log --corners $(RC_CORNERS) --limit 0.5 || status=1; \
 	exit $$status
 
 clean:
