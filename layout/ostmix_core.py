@@ -931,12 +931,19 @@ for side, suffix in ((-1, "p"), (1, "n")):
 for net in ("out_p", "out_n"):
     network, sources, sinks = quad_output(net)
     rows.append((net, "I collectors to port", network.effective(sources, sinks), BUDGETS["out"]))
-for net in ("m_p", "m_n"):
+# The budgets hold with every Q device conducting. At one LO phase only one device of each Q
+# pair does, and that figure is printed beside them.
+for net, on in (("m_p", "xqq1"), ("m_n", "xqq3")):
     network, sources, sinks = m_path(net)
     rows.append((net, "I emitters to Q collectors", network.effective(sources, sinks), BUDGETS["m"]))
-for side in (-1, 1):
+    phase = [node for node in sinks if Q_PLAN[node[0][1]] == on]
+    rows.append((net, f"the same, {on} alone on", network.effective(sources, phase), None))
+for side, on in ((-1, "xqq1"), (1, "xqq3")):
     network, sources, sinks = c_path(side)
-    rows.append((f"c_{'p' if side < 0 else 'n'}", "Q emitters to IF collectors", network.effective(sources, sinks), BUDGETS["c"]))
+    net = f"c_{'p' if side < 0 else 'n'}"
+    rows.append((net, "Q emitters to IF collectors", network.effective(sources, sinks), BUDGETS["c"]))
+    phase = [node for node in sources if Q_PLAN[node[0][1]] == on]
+    rows.append((net, f"the same, {on} alone on", network.effective(phase, sinks), None))
 for net in ("ilo_p", "ilo_n"):
     network, sources, sinks = quad_bases(net, "i", I_PLAN, I_DEVICES, i_rows)
     rows.append((net, "I bases to port", network.effective(sources, sinks), BUDGETS["ilo"]))
