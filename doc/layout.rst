@@ -3,50 +3,73 @@ Mixer core layout
 
 The core (the ostmix_core subcircuit) is drawn by layout/ostmix_core.py, which places the
 kit's npn13G2, nmosHV, rppd, cmim and ptap1 cells one at a time and draws the wiring as plain
-shapes. ``make layout`` writes build/gds/ostmix_core.gds. The instance counts of the IF pair
-and both quads, the degeneration resistor's size and the number of bypass capacitors are set at
-the top of the script, and LVS holds them to the schematic.
+shapes. ``make layout`` writes build/gds/ostmix_core.gds and prints the wire resistance of
+every signal path against its budget. When a path is over its budget the script writes no GDS
+and exits with an error. The instance counts of the IF pair and both quads, the degeneration
+resistor's w and l and the number and size of the bypass capacitors are set at the top of the
+script, and LVS holds them to the schematic.
 
 .. figure:: ostmix_core_layout.png
 
-   The drawn core, 171.7 um by 581.0 um (99,733 um2), made by ``make layout-png``
-   (layout/render.py). From the top: I quad, Q quad, IF pair, tail sinks, degeneration
-   resistors, emitter bypass and the mirror tree.
+   The drawn core, 200.1 um by 541.8 um (108,394 um2), made by ``make layout-png``
+   (layout/render.py). From the top: I quad, Q quad, IF pair, degeneration resistors, emitter
+   bypass, tail sinks and the mirror tree, with the sinks' drain runs down both edges.
 
 Floorplan
 ---------
 
-Each npn array has four rows, and each row is split at the middle into a half for each side.
-A half row holds one device only, repeated, with a dummy at its outer end. Its collectors and
-its bases are joined by Metal1 lines laid along the device's own contact bars, and its emitters
-by a Metal2 track through the middle of the row. The lines drop to Metal2 tracks only between
-the last device and the dummy, and the tracks run on to vertical Metal3 spines beside the array.
-The I quad's spines stand at its edge. The Q quad and the IF pair are half as wide and have a
-column of their own at their edge, and the m spines step across from one column to the other
-between the two quads on Metal4.
+The three npn arrays are stacked and share sixteen columns at a 6.7 um pitch. Every column of
+an array holds one device, repeated down the rows (four rows in the I quad, two in the Q quad
+and the IF pair), and carries three vertical straps in bands of its own: the emitter on
+Metal2, which is the PCell's own emitter pad, the base on Metal3 on one side and the collector
+on Metal2 on the other. The left half of the core is drawn as the mirror image of the right,
+with the p and n nets of out, m, c, e and d swapped, so the bands face the other way there.
 
-Neighbouring rows are flipped against each other, so that the two middle rows face each other
-with their base lines and the outer pairs with their collector lines, always of one net. In the
-quads both halves of a row share the base net, so the base line runs straight through the
-middle, and each base net needs only one spine: the p net's on the left and the n net's on the
-right. The collectors and emitters swap nets between the halves, and their left and right
-spines meet on Metal5 bars over the ground strips, the p net's above the array and the n net's
-below it. The IF pair's bases swap too and take bars beside those of c.
+The column plans are chosen so that the emitter strap of every upper device lands on the
+collector strap of the device below it, in the same column:
 
-Substrate ties are ptap strips above, below and through the middle of each array, joined by
-Metal1 rails at both edges. The base lines face them at one distance, so that the p and n bases
-see the same surroundings, and the bars keep a strip pitch away from the next array and from
-the tail drain buses. The tail rows hang from a height one strip pitch under the IF pair's
-lowest strip (``strip`` in the script).
+* between the I and Q quads, each I-quad emitter strap runs down on Metal2 and Metal3 to a
+  Metal2 jog just over the Q quad, where the Q-quad collector strap of its column comes up;
+* between the Q quad and the IF pair, each half's Q emitters and IF collectors meet on one
+  Metal2 plate (c_p on the left, c_n on the right);
+* under the IF pair, each half's emitters land on a Metal2 to Metal4 plate over the upper
+  terminal of its degeneration resistor (e_p on the left, e_n on the right).
 
-The tail sinks are cut into ten equal slices each (w=140u, ng=2), placed in two rows as a b a b
-over b a b a, with the right half mirrored. Each slice is two 70 um fingers with the drain
-between two sources, so a sink has 20 fingers. Magic extracts one device a finger, and every
-extracted device slows the whole-mixer transients, which is why the fingers are long rather
-than many. The finger count is set at the top of the script, and the finger height, the row
-spacing and the drain buses follow from it. LVS merges the slices back into the two sinks of
-the schematic. The bias reaches the tail gates on a Metal3 trunk down the middle, from the
-mirror tree at the bottom.
+So the IF, LO and output currents flow down the columns and hardly at all across the core.
+The m nets still need joining across the columns, because at any LO phase only one of each
+Q pair conducts. Their Metal5 bars share two tracks and change places in the middle, m_p on
+the upper track on the left and m_n on the right, which keeps the two halves mirror images.
+m_p crosses on Metal5 and m_n under it on Metal4. The qlo bars (Metal5 and TopMetal1) lie under
+the m tracks, and every Q base strap runs up to the top of both, so that qlo_p and qlo_n see
+the same.
+
+The I quad's output and base bars are TopMetal1 laid over its four rows, ilo_p, out_p, out_n
+and ilo_n from the top, and every collector and base strap is tapped up to its bar part way
+along its own column. Grounded Metal5 shields lie just beyond the two outer rows, so that ilo_p
+and ilo_n have the same neighbours. Each port bar runs on to its own side of the core, the p
+nets to the left edge and the n nets to the right, and widens there into the room left by the
+bars of the other side. The IF base bars are one a half, ifb_p on the left and ifb_n on the
+right, between the Q quad and the IF pair.
+
+Each degeneration resistor (rppd, 80 um by 0.5 um) lies flat under its half of the IF pair.
+Its lower terminal is stacked from Metal1 to TopMetal1 over its whole width and goes straight
+down on TopMetal1 onto the top plates of the bypass column beneath it. The bypass is two
+columns of three cmim plates, d_p on the top plates on the left and d_n on the right. In every
+row two bridges cross the 12 um gap between the columns, d_n in the upper half of the row from
+the left bottom plates to the right top plates, and d_p in the lower half the other way round.
+
+The tail sinks are cut into ten equal slices each (w=140u, ng=2, two 70 um fingers with the
+drain between two sources), placed in two rows as a b a b over b a b a with the right half
+mirrored. Magic extracts one device a finger and every extracted device slows the whole-mixer
+transients, which is why the fingers are long rather than many. Each drain rises on a Metal2
+plate as wide as its slice to two Metal4 and Metal5 buses, which run out to the drain runs:
+12 um of Metal2 to Metal5 down each edge, from the emitter plate past the resistor and the
+bypass to the sinks. So the runs carry the sinks' DC and no signal current, and the bypass
+adds nothing to their drop. The bias reaches the tail gates on a Metal3 trunk down the middle
+from the mirror tree at the bottom.
+
+Substrate ties are ptap strips across the core above the I quad, in each gap between the
+arrays, under the IF pair and under each tail row, joined by Metal1 rails at both edges.
 
 Matching and symmetry
 ---------------------
@@ -55,99 +78,130 @@ Matching and symmetry
    :header-rows: 1
 
    * - block
-     - arrangement
-     - symmetry of the wiring
+     - columns 0 to 15, left to right
+     - symmetry
    * - I quad
-     - 4 rows of 2 x 8 plus a dummy at each end; on the left, from the top, xqi1, xqi4, xqi2
-       and xqi3, and on the right xqi3, xqi2, xqi4 and xqi1, so that every device sits once on
-       each side at heights mirrored about the middle and all four share the array's centre
-     - left and right mirror with m and out swapped; the base lines are common to both halves
+     - xqi1, xqi3, xqi4, xqi2, xqi2, xqi4, xqi3, xqi1, xqi3, xqi1, xqi2, xqi4, xqi4, xqi2,
+       xqi1, xqi3, four rows each
+     - every device has its centroid in the middle of the array; column k mirrors column 15-k
+       with m and out swapped (xqi1 with xqi3, xqi2 with xqi4)
    * - Q quad
-     - the same with 2 x 4 a row
-     - left and right mirror with c and m swapped
+     - xqq1, xqq2, xqq2, xqq1, xqq1, xqq2, xqq2, xqq1, then xqq3, xqq4, xqq4, xqq3, xqq3, xqq4,
+       xqq4, xqq3, two rows each
+     - each switching pair has its centroid in the middle of its half; the halves mirror with
+       c and m swapped
    * - IF pair
-     - the same with 2 x 4 a row, each half row holding one side of the pair
-     - left and right mirror with p and n swapped
+     - xqif_p in the left eight columns, xqif_n in the right eight, two rows each
+     - mirror images with p and n swapped; the two sides' centroids lie 53.6 um apart
    * - tail sinks
      - 20 slices interdigitated in two rows
      - drain buses in opposite order in the two rows
    * - bypass
      - two columns of three, d_p on top in the left column and d_n on top in the right one
-     - columns mirror each other; each net crosses once, d_p at the top and d_n at the bottom
+     - columns mirror each other, with one bridge of each net in every row
 
-The dummies have collector, base and emitter tied to their half row's emitter net, and LVS
-drops them. Three of the six bypass capacitors face the other way in the schematic, which lets
-the plate columns mirror each other without changing the circuit.
+The IF pair's sides sit in the two halves so that each can land on its own resistor across
+the resistor's whole width. The split keeps the wiring of the two sides mirror images, and its
+cost is that the two sides match only as well as the two halves of the die. Three of the six
+bypass capacitors face the other way in the schematic, which lets the plate columns mirror
+each other without changing the circuit. There are no dummy devices.
 
-The extracted capacitances show how far the pairs agree (fF, ``signoff extract``). The
-extraction holds 1.69 pF of wiring capacitance in all.
+The extracted capacitances show how far the pairs agree (fF, ``make netcap`` on the
+capacitance-only extraction). The extraction holds 2.58 pF of wiring capacitance in all.
 
-=============  =========  =========  ===========  ===========
-pair           p to gnd   n to gnd   p, all nets  n, all nets
-=============  =========  =========  ===========  ===========
-out_p, out_n   26.47      26.46      43.51        43.55
-ilo_p, ilo_n   16.04      15.83      29.83        29.49
-qlo_p, qlo_n   8.96       8.75       18.08        17.89
-ifb_p, ifb_n   12.88      13.63      34.38        34.79
-m_p, m_n       42.89      42.07      85.84        85.62
-c_p, c_n       30.70      30.97      66.92        66.98
-e_p, e_n       124.72     124.78     260.28       260.14
-d_p, d_n       175.12     176.52     243.32       244.88
-=============  =========  =========  ===========  ===========
+==============  ========  ========  ==========
+nets            p         n         difference
+==============  ========  ========  ==========
+out_p, out_n    101.60    101.80    -0.20
+m_p, m_n        139.78    141.08    -1.31
+c_p, c_n        58.45     58.45     0.00
+e_p, e_n        544.29    550.38    -6.09
+d_p, d_n        321.90    319.24    +2.66
+ilo_p, ilo_n    88.77     90.40     -1.63
+qlo_p, qlo_n    63.31     63.93     -0.62
+ifb_p, ifb_n    45.02     45.02     0.00
+==============  ========  ========  ==========
 
-In the npn arrays no pair couples to its partner by more than 4.8 fF (m_p to m_n), and out_p
-to out_n, ilo_p to ilo_n and qlo_p to qlo_n are each under 1 fF. The 47.7 fF from e_p to e_n
-lies below the arrays, in the tail rows and the e spines beside them. Across the I quad's
-diagonals, ilo_n to out_p extracts at 1.53 fF and ilo_p to out_n at 1.58 fF, and the base to
-emitter wiring adds 5.27 fF on ilo_p to m_p against 5.35 fF on ilo_n to m_p, and 5.27 fF on
-ilo_n to m_n against 5.35 fF on ilo_p to m_n. The couplings from out_p to both m nets add up
-to 13.35 fF, and from out_n to 13.40 fF. ``python3 -m ostmix.netcap`` prints these figures from the netlist.
+The couplings that turn the m nets' common-mode 2fLO into output are out_p and out_n to each m
+net: 13.25 fF and 13.51 fF to m_p, 13.67 fF and 13.45 fF to m_n. The m tracks were first drawn
+one above the other, m_p over m_n, and the conversion bench at tt then gave a 2fLO output of
+-39.4 dBm with no mismatch. With the tracks changing places in the middle it gives -64.5 dBm.
 
-Some of the wiring is drawn longer than it needs to be, to keep the pairs equal. The spines of
-each pair span the same height, the union of what the four of them reach. The m spines rise to
-the out_p bar, as they reach below the out_n bar. The m spines step between their columns out
-of the out_n bar's reach. And the tail rows keep a strip pitch of clearance, because a tail
-drain bus beside the c_n bar alone gave c_n 5.8 fF more than c_p. The m nets swing at 2fLO in
-common mode, so any difference between out_p's and out_n's coupling to them reaches the
-output. With the out spines trimmed to their own reach the difference was 0.32 fF and the
-conversion bench gave a 2fLO output of -53.6 dBm at tt. With the union it is 0.05 fF and
--62.5 dBm, for 4 fF more on each output and 0.18 dB less gain.
+Wire resistance
+---------------
 
-The collector and base lines each carry the current of a whole half row, up to 3.4 mA in the I
-quad on a Metal1 line 0.24 um wide. Electromigration is not checked.
+The script builds a resistor network of each path from the geometry it has just drawn: every
+strip as its squares times the kit's typical sheet resistance, every via array as one cut's
+resistance over the number of cuts, the npn PCell's own eight emitter Via1 cuts included. The
+values come from the kit's libs.tech/parasitics/itf/sg13g2_typ.itf (0.110 ohm/sq on Metal1,
+0.088 on Metal2 to Metal5, 0.018 on TopMetal1; 9 ohm a cut on Via1 to Via4 and 2.2 on TopVia1).
+The rppd's own contacts are left out, because its model carries them. The current of a path
+is shared equally by the device terminals at each end, and the figure is the drop from the
+mean of one end to the mean of the other per ampere. For a strip tapped at equal currents that
+is its power-equivalent resistance. The arithmetic is in ostmix/wires.py and is tested in
+tests/test_wires.py.
 
-The resistors lie flat under the tail sinks, and the script refuses a width outside 60 to 80 um.
-A lower degeneration, such as the 0.5 ohm a side tried for the 2fLO leakage, needs several
-hundred um of rppd, which has to be split into parallel pieces before it can be drawn here.
+``make layout`` prints the table below (ohm), and fails when a budgeted figure is over. The
+budgets split the 0.5 dB that the wiring may cost the conversion gain.
+
+====================  ===============================  ========  ======
+path                  from, to                         wire      budget
+====================  ===============================  ========  ======
+e_p + d_p             IF emitters to the bypass        0.184     0.2
+e_n + d_n             IF emitters to the bypass        0.184     0.2
+out_p, out_n          I collectors to the port         0.328     0.5
+m_p, m_n              I emitters to Q collectors       0.349     0.5
+c_p, c_n              Q emitters to IF collectors      0.310     0.5
+ilo_p, ilo_n          I bases to the port              0.556     2.0
+                                                       0.568
+qlo_p, qlo_n          Q bases to the port              1.073     2.0
+                                                       0.977
+====================  ===============================  ========  ======
+
+Of the IF emitter path, 0.131 ohm lies between the emitters and the resistor (0.070 ohm of it
+in the PCells' emitter cuts) and 0.053 ohm between the resistor and the bypass plates.
+
+The budgeted m and c figures count every Q device as conducting. At one LO phase only one
+device of each Q pair does, and the script prints that case too: 1.152 ohm on m_p with xqq1
+alone on, 1.588 ohm on m_n with xqq3 alone on, and 0.464 ohm on c_p and c_n. The m current
+then comes from one half of the core only, because xqq1 and xqq4 must sit over the IF sides
+whose collectors they take, and half of it crosses the middle on the m tracks, where the
+crossing is narrow. Both m figures are over the 0.5 ohm budget. A resistive extraction cannot
+show it, since the m nets touch npn terminals only. Interleaving the IF sides column by column
+would keep the m current local, but then the two resistors would have to share the space under
+the pair.
+
+Each sink's drain run, from its drain fingers through its buses and the edge run to the IF
+emitters, is 1.128 ohm (e_p) and 1.121 ohm (e_n), 7.5 mV at the 6.69 mA of one sink.
 
 Ports
 -----
 
-============  ==========  =====================================================
+============  ==========  ====================================================
 port          metal       place
-============  ==========  =====================================================
-out_p, out_n  Metal3      top of the left spines beside the I quad
-ilo_p, ilo_n  Metal3      top of the spine beside the I quad, ilo_p's on the left and ilo_n's
-                          on the right
-qlo_p, qlo_n  Metal3      top of the spine beside the Q quad, qlo_p's on the left and qlo_n's
-                          on the right
-ifb_p, ifb_n  Metal3      top of the left spines beside the IF pair
+============  ==========  ====================================================
+out_p, out_n  TopMetal1   left and right edge, at the second and third I rows
+ilo_p, ilo_n  TopMetal1   left edge at the top I row, right edge at the bottom one
+qlo_p, qlo_n  TopMetal1   left and right edge, between the I and Q quads
+ifb_p, ifb_n  TopMetal1   left and right edge, between the Q quad and the IF pair
 iref          Metal2      reference drain, at the bottom
 ilad          Metal2      ladder mirror drain, at the bottom
 nbias         Metal1      mirror gate bar, at the bottom
 gnd           Metal1      top substrate strip
 vcc           Metal1      a short stub at the top left; nothing in the core uses it
-============  ==========  =====================================================
+============  ==========  ====================================================
 
-The probed inner nets m_p, m_n, c_p, c_n, e_p and e_n are labelled on their left spines, and
-d_p and d_n on the top metal above the bypass.
+The probed inner nets are labelled where the device terminals meet the route, p and n at
+mirror positions: e_p and e_n on the emitter plates where the IF columns land, c_p and c_n on
+the c plates, m_p and m_n on the upper m track, and d_p and d_n on the resistors' lower stacks.
+A resistive extraction ties each npn terminal to its net's label, so the resistance it finds
+runs from these points.
 
 Checks
 ------
 
-``make layout`` then ``signoff run signoff/ostmix_core.toml --only drc,lvs`` passes both: the
-kit's deck finds no violation, and LVS matches. ``signoff run signoff/ostmix_core.toml --only
-faults`` catches the planted swapped base in LVS. The benches of signoff/ostmix.toml simulate
-the extracted core inside the whole mixer. At tt the conversion bench gives 6.87 dB of gain
-with 494 mV of I-quad drive, and the lo_ac bench puts the load's peak at 55.4 GHz, against
-60.9 GHz with the schematic core (doc/failures.rst).
+``make layout`` then ``signoff run signoff/ostmix_core.toml`` runs the kit's DRC, LVS, the
+extraction and the conversion bench with the core extracted, and the planted swapped base
+(tests/faults/layout_swapped_base.patch), which LVS catches. ``make rc-check`` runs the
+conversion bench with the core extracted with resistance at tt and fast_hot and sets each
+gain beside the capacitance-only one. Sign-off itself keeps the capacitance-only extraction.

@@ -162,10 +162,10 @@ def ground_strip(y, x0=-EDGE, x1=EDGE):
 
 # npn arrays. Every column holds one device of its array, repeated down the rows, and three
 # vertical straps in bands of its own: the emitter on Metal2 (the PCell's own pad), the base
-# on Metal3 at the left and the collector on Metal4 at the right. The straps of a column run
-# on into the gaps between the arrays, where each lower array's emitters meet the upper array's
-# collectors in the same column, so that no signal current crosses the core sideways. The
-# bases, the outputs and the m nets also join horizontal Metal5 and TopMetal1 bars.
+# on Metal3 on one side and the collector on Metal2 on the other. The straps of a column run
+# on into the gaps between the arrays, where each upper array's emitters meet the lower array's
+# collectors in the same column, so that the signal currents run down the columns. The bases,
+# the outputs and the m nets also join horizontal bars.
 PITCH_X = 6.7
 PITCH_Y = 7.5
 EMITTER_BAND = (-0.925, 0.925)
@@ -631,8 +631,8 @@ for side in (-1, 1):
     box("Metal1", side * EDGE, min(GROUND_STRIPS) + 0.1, side * (EDGE - 1.0), max(GROUND_STRIPS) + 0.7)
 
 
-# Ports at the ends of their bars, on the core's edge, and the probed inner nets where the
-# device terminals meet the route
+# Probed inner nets, labelled where the device terminals meet the route, p and n at mirror
+# positions, and the bias and supply ports
 centre_p = (column_x(0) + column_x(COLUMNS // 2 - 1)) / 2
 for side, suffix in ((-1, "p"), (1, "n")):
     x = side * abs(centre_p)
@@ -650,7 +650,7 @@ label("vcc", "Metal1", -EDGE + 1.0, core_top - 1.5, True)
 
 
 # Wire resistance of every signal path, from the geometry drawn above. Each path is a network
-# of squares and cuts; its current is shared equally by the device terminals at each end, and
+# of squares and cuts, its current is shared equally by the device terminals at each end, and
 # the figure is the drop from the mean of one end to the mean of the other per ampere.
 M1, M2, M3, M4, M5, TM1 = (SHEETS[name] for name in METALS)
 TERMINAL_POINTS = 16
