@@ -123,9 +123,11 @@ ifb_p, ifb_n    45.02     45.02     0.00
 ==============  ========  ========  ==========
 
 The couplings that turn the m nets' common-mode 2fLO into output are out_p and out_n to each m
-net: 13.25 fF and 13.51 fF to m_p, 13.67 fF and 13.45 fF to m_n. The m tracks were first drawn
-one above the other, m_p over m_n, and the conversion bench at tt then gave a 2fLO output of
--39.4 dBm with no mismatch. With the tracks changing places in the middle it gives -64.5 dBm.
+net: 13.25 fF and 13.51 fF to m_p, 13.67 fF and 13.45 fF to m_n. The balance of m_p against
+m_n matters most. When the m bars were drawn one above the other, m_p over m_n, m_p had 3.1 fF
+more than m_n, and the conversion bench at tt with the core extracted (capacitance only, no
+mismatch) gave a 2fLO output of -39.4 dBm. With the tracks changing places in the middle the
+same run gives -64.5 dBm.
 
 Wire resistance
 ---------------
@@ -202,6 +204,21 @@ Checks
 
 ``make layout`` then ``signoff run signoff/ostmix_core.toml`` runs the kit's DRC, LVS, the
 extraction and the conversion bench with the core extracted, and the planted swapped base
-(tests/faults/layout_swapped_base.patch), which LVS catches. ``make rc-check`` runs the
-conversion bench with the core extracted with resistance at tt and fast_hot and sets each
-gain beside the capacitance-only one. Sign-off itself keeps the capacitance-only extraction.
+(tests/faults/layout_swapped_base.patch), which LVS catches. Sign-off keeps the
+capacitance-only extraction. ``make rc-check`` runs the conversion bench with the core
+extracted with resistance at tt and fast_hot and sets each gain beside the capacitance-only
+one. On this core it gave:
+
+==========  ===========  ==========  ==========
+corner      resistance   c only      difference
+==========  ===========  ==========  ==========
+tt          4.774 dB     5.024 dB    -0.250 dB
+fast_hot    4.405 dB     4.691 dB    -0.286 dB
+==========  ===========  ==========  ==========
+
+The conversion bench also prints the tail sinks' lowest drain voltage, read on e_p and e_n
+(sink_vds_min_v). With the drain-run drop of 7.5 mV taken off, the sinks keep these Vds
+(capacitance-only extraction, the resistive one in brackets): 0.334 V (0.333 V) at tt,
+0.338 V (0.338 V) at fast_hot, and 0.310 V (0.310 V) at fast_hot_3v0 from benches/design.toml,
+the lowest corner. The last is 10 mV over the 0.3 V floor. With no mismatch the same runs give
+a 2fLO output of -64.5 dBm at tt (-65.6 dBm with resistance).
