@@ -8,10 +8,11 @@ xlad vcc gnd ilad fol ilo_p ilo_n qlo_p qlo_n bif ostmix_ladder
 xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
 
 * LO path: hybrid, then one buffer for each quad
-* The base coils resonate 0.146 pF (I quad) and 0.116 pF (Q quad) a side at fLO.
+* The base coils resonate 0.152 pF (I quad) and 0.122 pF (Q quad) a side at fLO, coupling
+* plates included.
 xhyb lo ib_p ib_n qb_p qb_n fol gnd ostmix_hybrid
-xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf ltank=400p
-xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=500p
+xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf ltank=384p
+xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=475p
 
 * stacked-LO core and tuned load
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd ostmix_core

@@ -26,8 +26,10 @@ xmf_p s_p nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u p
 xmf_n s_n nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u ps=840u
 
 * output coupling, 2 pF against about 0.15 pF of I-quad base
-xco_p e_p out_p cap_cmim w=36.5u l=36.5u
-xco_n e_n out_n cap_cmim w=36.5u l=36.5u
+* The top plate (first terminal) faces the quad base, so that the bottom plate's 20 fF to
+* substrate hangs on the follower emitter instead of detuning the base tank by 6.5 to 8%.
+xco_p out_p e_p cap_cmim w=36.5u l=36.5u
+xco_n out_n e_n cap_cmim w=36.5u l=36.5u
 
 * coil across the quad bases, resonating their input capacitance at fLO
 xltank out_p out_n gnd ostmix_coil l={ltank} q=12 f0=29.5e9
@@ -42,4 +44,10 @@ cw_b_p b_p gnd 3f
 cw_b_n b_n gnd 3f
 cw_e_p e_p gnd 5f
 cw_e_n e_n gnd 5f
+
+* coupling plates and routes, estimated until the buffer is drawn
+ctp_p out_p gnd 6f
+ctp_n out_n gnd 6f
+cbp_p e_p gnd 20f
+cbp_n e_n gnd 20f
 .ends ostmix_lobuf
