@@ -1,12 +1,13 @@
-* ostmix_lobuf: differential emitter-follower LO buffer
-.subckt ostmix_lobuf vcc gnd in_p in_n out_p out_n nbias ltank=400p
+* ostmix_lobuf: differential emitter-follower LO buffer, its drive limited by its sink current
+.subckt ostmix_lobuf vcc gnd in_p in_n out_p out_n nbias ltank=400p wsink=800u
 
 * base stoppers, 20 ohm against the follower's negative input resistance
 xrs_p in_p b_p gnd rppd w=10u l=0.5u
 xrs_n in_n b_n gnd rppd w=10u l=0.5u
 
-* followers, 4 x Nx=1 a side at 1 mA each
-* 16 mA/um2, fT 306 GHz (tables/ft_tt.csv, Vce 1.2 row), Vce near 1.0 V
+* followers, 4 x Nx=1 a side
+* At 4 mA of sink 16 mA/um2, fT 306 GHz (tables/ft_tt.csv, Vce 1.2 row); at 1.2 mA
+* 4.8 mA/um2, fT 200 GHz. Vce near 1.0 V.
 xqf_p1 vcc b_p e_p gnd npn13G2 Nx=1
 xqf_p2 vcc b_p e_p gnd npn13G2 Nx=1
 xqf_p3 vcc b_p e_p gnd npn13G2 Nx=1
@@ -21,9 +22,13 @@ xqf_n4 vcc b_n e_n gnd npn13G2 Nx=1
 xre_p e_p s_p gnd rppd w=8u l=9.1u
 xre_n e_n s_n gnd rppd w=8u l=9.1u
 
-* sinks, 4 mA each, 40 x the 20u/1u reference of the core's mirror
-xmf_p s_p nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u ps=840u
-xmf_n s_n nbias gnd gnd sg13_hv_nmos w=800u l=1u ng=40 ad=240p as=240p pd=840u ps=840u
+* sinks, 5 mA per mm of width from the 20u/1u reference of the core's mirror
+* The sink current is the drive limit. Through the 2 pF coupling the follower cannot pull its
+* emitter down faster than the sink allows, so once the load asks for more it conducts only
+* near its base peaks. The drive then grows towards twice the sink current into the load, and
+* the emitter rises with the drive, which holds the follower's peak Vce down.
+xmf_p s_p nbias gnd gnd sg13_hv_nmos w={wsink} l=1u ng=40 ad={0.3u*wsink} as={0.3u*wsink} pd={wsink+40u} ps={wsink+40u}
+xmf_n s_n nbias gnd gnd sg13_hv_nmos w={wsink} l=1u ng=40 ad={0.3u*wsink} as={0.3u*wsink} pd={wsink+40u} ps={wsink+40u}
 
 * output coupling, 2 pF against about 0.15 pF of I-quad base
 * The top plate (first terminal) faces the quad base, so that the bottom plate's 20 fF to
