@@ -1,4 +1,4 @@
-* ostmix stress: collector-emitter voltage of every npn, IF -20 dBm, LO 0 dBm
+* ostmix stress: collector-emitter voltage of every npn, IF -20 dBm, LO 0 dBm unless plo_dbm is set
 .include harness.sp
 .include stress_probes.inc
 .option method=gear reltol=1e-4
