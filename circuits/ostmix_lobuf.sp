@@ -18,7 +18,8 @@ xqf_n3 vcc b_n e_n gnd npn13G2 Nx=1
 xqf_n4 vcc b_n e_n gnd npn13G2 Nx=1
 
 * 300 ohm hides the sink's 0.3 pF drain from the emitter
-* It drops 1.31 V at slow_cold, which leaves the sink 0.66 V at 3.0 V.
+* At slow_cold and 3.0 V it drops 1.31 V at 4 mA, which leaves the sink 0.66 V, and 0.44 V
+* at 1.2 mA.
 xre_p e_p s_p gnd rppd w=8u l=9.1u
 xre_n e_n s_n gnd rppd w=8u l=9.1u
 
