@@ -132,7 +132,7 @@ rtot: layout
 # the shortest benches at the crossings of process, passives, supply and temperature;
 # a missed row fails the target once the table is printed
 CROSSINGS := slow_cold,fast_hot_3v0,fast_wcs_hot_3v0,slow_bcs_cold_3v6
-CROSSING_COLUMNS := conversion.gain_db,conversion.supply_mw,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vce_min_q_v,conversion.vcb_min_q_v,stability.ring_mv,stress.vce_peak_v
+CROSSING_COLUMNS := conversion.gain_db,conversion.gain_db@plo_dbm=-3,conversion.supply_mw,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vce_min_q_v,conversion.vcb_min_q_v,conversion.sink_vds_min_v,stability.ring_mv,stress.vce_peak_v,stress.vce_peak_v@plo_dbm=5
 crossings: layout
 	mkdir -p build
 	status=0; \

@@ -20,7 +20,7 @@ def number(text, where):
 
 
 def read_log(lines):
-    """Return the figures of each (bench, corner) and signoff's row lines as printed."""
+    """Return the figures of each (bench, corner) under each condition, and signoff's row lines."""
     figures = {}
     rows = []
     for count, line in enumerate(lines, 1):
@@ -34,13 +34,26 @@ def read_log(lines):
             values = {}
             for pair in pairs.split(", "):
                 name, text = pair.split("=", 1)
-                values[name] = (number(text, f"line {count}"), condition.strip())
-            figures.setdefault((bench, corner), {}).update(values)
+                values[name] = number(text, f"line {count}")
+            runs = figures.setdefault((bench, corner), {})
+            runs.setdefault(tuple(condition.split()), {}).update(values)
         elif LOOKS_LIKE_RUN.match(line):
             raise TableError(f"line {count}: cannot read {line.strip()!r}")
     if not figures:
         raise TableError("no bench figures in the log")
     return figures, rows
+
+
+def pick(runs, wanted, where):
+    """The run whose condition holds every wanted setting and the fewest others."""
+    matching = [condition for condition in runs if set(wanted) <= set(condition)]
+    if not matching:
+        return None
+    fewest = min(len(condition) for condition in matching)
+    best = [condition for condition in matching if len(condition) == fewest]
+    if len(best) > 1:
+        raise TableError(f"{where}: runs {' and '.join(' '.join(c) for c in best)} both match")
+    return best[0]
 
 
 def table(figures, columns):
@@ -49,7 +62,7 @@ def table(figures, columns):
         if corner not in corners:
             corners.append(corner)
 
-    header = ["crossing"] + [column.split(".", 1)[1] for column in columns]
+    header = ["crossing"] + [column.split(".", 1)[1] if "." in column else column for column in columns]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for corner in corners:
         cells = [corner]
@@ -57,14 +70,20 @@ def table(figures, columns):
             if "." not in column:
                 raise TableError(f"column {column!r} is not BENCH.FIGURE")
             bench, name = column.split(".", 1)
+            name, *wanted = name.split("@")
             if (bench, corner) not in figures:
                 cells.append("not run")
                 continue
-            values = figures[(bench, corner)]
+            runs = figures[(bench, corner)]
+            condition = pick(runs, wanted, f"{column} at {corner}")
+            if condition is None:
+                cells.append("not run")
+                continue
+            values = runs[condition]
             if name not in values:
                 raise TableError(f"{bench} at {corner} printed no {name}")
-            value, condition = values[name]
-            cells.append(f"{value:.4g} ({condition})" if condition else f"{value:.4g}")
+            value = values[name]
+            cells.append(f"{value:.4g} ({' '.join(condition)})" if condition else f"{value:.4g}")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -72,7 +91,7 @@ def table(figures, columns):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="+", help="output of signoff sim")
-    parser.add_argument("--columns", required=True, help="BENCH.FIGURE, with commas between them")
+    parser.add_argument("--columns", required=True, help="BENCH.FIGURE or BENCH.FIGURE@NAME=VALUE, with commas between them")
     arguments = parser.parse_args(argv)
 
     lines = []
