@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo3 settle-16ns crossings rtot rc-check clean
+.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo settle-16ns crossings rtot rc-check clean
 
 help:
 	@echo "make build             remake and compare the fT tables and stress probes, draw the core, compile the model"
@@ -12,7 +12,7 @@ help:
 	@echo "make signoff           signoff run on both configurations"
 	@echo "make check             build, unit and signoff: what CI runs"
 	@echo "make conversion        the conversion bench at typical"
-	@echo "make lo-swing          quad drive at LO 0 and -3 dBm"
+	@echo "make lo-swing          quad drive, gain and headroom at LO -3, 0, +3 and +5 dBm"
 	@echo "make lo-ac             LO-path loop impedance, supply impedance and load band at three corners"
 	@echo "make rtot              emitter resistance of one IF side, on the schematic"
 	@echo "make rc-check          conversion with the core extracted with wire resistance, against capacitance only"
@@ -20,7 +20,7 @@ help:
 	@echo "make leakage-64        the leakage bench over 64 mismatch samples"
 	@echo "make leakage-nominal   2fLO output of the extracted core with no mismatch"
 	@echo "make netcap            capacitance of the matched nets of the extracted core"
-	@echo "make stress-lo3        stress at LO +3 dBm, slow_cold, 3.6 V"
+	@echo "make stress-lo         stress at LO +3 and +5 dBm, 3.6 V, three corners"
 	@echo "make settle-16ns       one 16 ns conversion run for the bias drift"
 	@echo "make layout-png        remake the layout picture in doc/"
 	@echo "make datasheet         model sweeps, plots and results table of the last signoff run, into doc/"
@@ -94,9 +94,9 @@ datasheet: model
 conversion: layout
 	signoff sim signoff/ostmix.toml conversion --corner tt
 
-# quad drive at LO 0 dBm and -3 dBm (design review DR3)
+# quad drive, gain and headroom from LO -3 to +5 dBm at tt and slow_cold (design review DR3, DR28)
 lo-swing: layout
-	signoff sim signoff/ostmix.toml conversion --corner tt --at plo_dbm=0,-3
+	signoff sim signoff/ostmix.toml conversion --corner tt,slow_cold --at plo_dbm=-3,0,3,5 -j 4 --out build/signoff/lo-swing
 
 # LO-path loop impedance and supply impedance at the three corners (design review DR17, DR20)
 lo-ac: layout
@@ -117,9 +117,9 @@ netcap: layout
 	signoff extract signoff/ostmix_core.toml ostmix_core
 	$(PYTHON) -m ostmix.netcap build/extracted/ostmix_core.spice --pairs $(NETCAP_PAIRS) --diagonals $(NETCAP_DIAGONALS)
 
-# follower and quad stress at LO +3 dBm, slow_cold and 3.6 V, outside CI (design review DR15)
-stress-lo3: layout
-	signoff sim signoff/ostmix.toml stress --corner slow_cold --at vdd=3.6 --at plo_dbm=3
+# stress of every npn at LO +3 and +5 dBm and 3.6 V at the three corners, outside CI (design review DR15, DR26, DR28)
+stress-lo: layout
+	signoff sim signoff/ostmix.toml stress --corner tt,slow_cold,fast_hot --at vdd=3.6 --at plo_dbm=3,5 -j 4 --out build/signoff/stress-lo
 
 # one 16 ns conversion run at slow_cold for the bias drift of the quad bases, outside CI (design review DR16)
 settle-16ns: layout
