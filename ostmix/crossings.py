@@ -44,9 +44,19 @@ def read_log(lines):
     return figures, rows
 
 
+def setting(text, where):
+    """NAME=VALUE as a name and a number, so that plo_dbm=5 and plo_dbm=5.0 are one setting."""
+    if "=" not in text:
+        raise TableError(f"{where}: {text!r} is not NAME=VALUE")
+    name, value = text.split("=", 1)
+    return name, number(value, where)
+
+
 def pick(runs, wanted, where):
     """The run whose condition holds every wanted setting and the fewest others."""
-    matching = [condition for condition in runs if set(wanted) <= set(condition)]
+    wanted = {setting(text, where) for text in wanted}
+    matching = [condition for condition in runs
+                if wanted <= {setting(text, where) for text in condition}]
     if not matching:
         return None
     fewest = min(len(condition) for condition in matching)

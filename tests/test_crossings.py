@@ -48,16 +48,16 @@ def test_bad_input_fails(capsys, tmp_path, text, columns, message):
 def test_runs_at_two_levels_keep_apart(capsys, tmp_path, order):
     lines = [
         "conversion tt: gain_db=5.1, supply_mw=85",
-        "conversion tt plo_dbm=-3: gain_db=3.9, supply_mw=84",
+        "conversion tt plo_dbm=-3.0: gain_db=3.9, supply_mw=84",
         "stress tt vdd=3.6: vce_peak_v=1.40",
-        "stress tt vdd=3.6 plo_dbm=5: vce_peak_v=1.48",
+        "stress tt plo_dbm=5.0 vdd=3.6: vce_peak_v=1.48",
     ][::order]
     log = tmp_path / "run.log"
     log.write_text("\n".join(lines) + "\n")
     columns = "conversion.gain_db,conversion.gain_db@plo_dbm=-3,stress.vce_peak_v,stress.vce_peak_v@plo_dbm=5"
     status, output, error = run(capsys, [log, "--columns", columns])
     assert status == 0, error
-    assert output.splitlines()[2] == "| tt | 5.1 | 3.9 (plo_dbm=-3) | 1.4 (vdd=3.6) | 1.48 (vdd=3.6 plo_dbm=5) |"
+    assert output.splitlines()[2] == "| tt | 5.1 | 3.9 (plo_dbm=-3.0) | 1.4 (vdd=3.6) | 1.48 (plo_dbm=5.0 vdd=3.6) |"
 
 
 def test_two_runs_that_both_match_fail(capsys, tmp_path):
