@@ -34,6 +34,8 @@ def test_table_of_two_corners(capsys):
     ("Not a sign-off.\n", "conversion.gain_db", "no bench figures"),
     ("conversion tt: gain_db=6.1\nstress tt at vdd 3.6: vce_peak_v=1.4\n", "conversion.gain_db", "cannot read"),
     ("", "conversion.gain_db", "cannot read"),
+    ("conversion tt: gain_db=6.1\n", "conversion.gain_db@plo_dbm=x", "is not a number"),
+    ("conversion tt: gain_db=6.1\n", "conversion.gain_db@plo_dbm", "is not NAME=VALUE"),
 ])
 def test_bad_input_fails(capsys, tmp_path, text, columns, message):
     log = CASES / "two_corners.log" if text is None else tmp_path / "run.log"
