@@ -12,12 +12,14 @@ def gains(path, corners):
             figures, _ = read_log(handle)
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}")
+    # Only the run at the bench's own operating point counts, the one printed with no setting
+    # after its corner; signoff sim prints the runs at other LO levels under the same corner.
     found = {}
     for corner in corners:
-        values = figures.get(("conversion", corner), {})
+        values = figures.get(("conversion", corner), {}).get((), {})
         if "gain_db" not in values:
             raise TableError(f"{path}: no conversion gain at {corner}")
-        found[corner] = values["gain_db"][0]
+        found[corner] = values["gain_db"]
     return found
 
 
