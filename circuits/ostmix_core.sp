@@ -1,8 +1,10 @@
 * ostmix_core: IF pair, Q and I switching quads, split tail sinks and mirror tree
 .subckt ostmix_core out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd
 
-* IF pair, 16 x Nx=1 per side
-* 0.42 mA each, 6.7 mA/um2, fT 223 GHz (tables/ft_tt.csv, Vce 0.8 row); re 28.5/16 = 1.8 ohm
+* IF pair, 32 x Nx=1 per side
+* 0.21 mA each, 3.3 mA/um2, fT 156 GHz (tables/ft_tt.csv, Vce 0.8 row); re 28.5/32 = 0.9 ohm
+* The 2fLO leakage does not depend on the IF transconductance, so every ohm taken out of R_tot
+* is gain that the load shunt gives back as leakage margin.
 xqif_p1 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p2 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p3 c_p ifb_p e_p gnd npn13G2 Nx=1
@@ -19,6 +21,22 @@ xqif_p13 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p14 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p15 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_p16 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p17 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p18 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p19 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p20 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p21 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p22 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p23 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p24 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p25 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p26 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p27 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p28 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p29 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p30 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p31 c_p ifb_p e_p gnd npn13G2 Nx=1
+xqif_p32 c_p ifb_p e_p gnd npn13G2 Nx=1
 xqif_n1 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n2 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n3 c_n ifb_n e_n gnd npn13G2 Nx=1
@@ -35,10 +53,26 @@ xqif_n13 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n14 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n15 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n16 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n17 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n18 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n19 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n20 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n21 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n22 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n23 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n24 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n25 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n26 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n27 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n28 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n29 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n30 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n31 c_n ifb_n e_n gnd npn13G2 Nx=1
+xqif_n32 c_n ifb_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 1.8 + 3.9 = 8.2 ohm at tt by hand, 9.2 ohm simulated
-xrdeg_p e_p d_p gnd rppd w=80u l=0.5u
-xrdeg_n d_n e_n gnd rppd w=80u l=0.5u
+* degeneration, 0.5 ohm each half, so R_tot = 0.5 + 0.9 + 3.9 = 5.3 ohm at tt by hand
+xrdeg_p e_p d_p gnd rppd w=400u l=0.5u
+xrdeg_n d_n e_n gnd rppd w=400u l=0.5u
 * 6 x 7.5 pF = 45 pF keeps the DC balance on the sinks and adds under 2 ohm a side at 1 GHz
 * Half of them face the other way, so that the drawn plate columns are mirror images.
 xcdeg1 d_p d_n cap_cmim w=70.7u l=70.7u
