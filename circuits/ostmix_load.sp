@@ -6,6 +6,11 @@
 xlp vcc out_p gnd ostmix_coil l=28p q=10 f0=60e9
 xln vcc out_n gnd ostmix_coil l=28p q=10 f0=60e9
 
+* differential shunt, 100 ohm across the outputs
+* The 2fLO leakage scales with the differential load just as the gain does, and the IF pair has
+* gain to spare, so the shunt takes about 4.5 dB of both. It carries no DC.
+xrsh out_p out_n gnd rppd w=4u l=1.28u
+
 * common-mode trap, series resonant at 2fLO
 * The I-quad emitters follow the full-wave LO, so their capacitance draws a large common-mode
 * 59 GHz current that the tanks would turn into 0.3 V of collector swing. Differential signals
