@@ -101,9 +101,12 @@ lo-swing:
 lo-ac:
 	signoff sim signoff/ostmix.toml lo_ac --corner tt,slow_cold,fast_hot -j 3
 
-# a longer mismatch run of the leakage bench, outside CI (design review DR1)
+# a longer mismatch run of the leakage bench, outside CI (design review DR1, DR29),
+# at LO 0 dBm unless PLO_DBM is given (make leakage-64 PLO_DBM=3)
+PLO_DBM ?= 0
 leakage-64:
-	signoff sim signoff/ostmix.toml leakage --corner tt --samples 64
+	signoff sim signoff/ostmix.toml leakage --corner tt --samples 64 --at plo_dbm=$(PLO_DBM) -j 3 \
+	  --out build/signoff/leakage-64-lo$(PLO_DBM)
 
 # 2fLO output of the extracted core with no mismatch, the layout's own imbalance
 leakage-nominal: layout
