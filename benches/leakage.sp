@@ -1,7 +1,8 @@
-* ostmix leakage: 2fLO output at 59 GHz with the IF source at rest, LO 0 dBm
+* ostmix leakage: 2fLO output at 59 GHz with the IF source at rest, LO 0 dBm unless plo_dbm is set
 .include harness.sp
 .option method=gear reltol=1e-4
 .param ifon=0
+.csparam lo_dbm={plo_dbm}
 .save v(rf_p) v(rf_n)
 
 .control
