@@ -70,9 +70,10 @@ xqif_n30 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n31 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n32 c_n ifb_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 0.5 ohm each half, so R_tot = 0.5 + 0.9 + 3.9 = 5.3 ohm at tt by hand
-xrdeg_p e_p d_p gnd rppd w=400u l=0.5u
-xrdeg_n d_n e_n gnd rppd w=400u l=0.5u
+* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 0.9 + 3.9 = 7.3 ohm at tt by hand
+* A wider resistor would give more gain, but it no longer fits under the drawn IF pair.
+xrdeg_p e_p d_p gnd rppd w=80u l=0.5u
+xrdeg_n d_n e_n gnd rppd w=80u l=0.5u
 * 6 x 7.5 pF = 45 pF keeps the DC balance on the sinks and adds under 2 ohm a side at 1 GHz
 * Half of them face the other way, so that the drawn plate columns are mirror images.
 xcdeg1 d_p d_n cap_cmim w=70.7u l=70.7u
