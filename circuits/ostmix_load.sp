@@ -1,15 +1,10 @@
 * ostmix_load: tuned collector load, common-mode trap and output coupling
 .subckt ostmix_load vcc gnd out_p out_n rf_p rf_n
 
-* coils, 28 pH puts the peak of the output transimpedance at 60 GHz with the extracted core,
-* whose wiring adds 43 fF on each of out_p and out_n
-xlp vcc out_p gnd ostmix_coil l=28p q=10 f0=60e9
-xln vcc out_n gnd ostmix_coil l=28p q=10 f0=60e9
-
-* differential shunt, 100 ohm across the outputs
-* The 2fLO leakage scales with the differential load just as the gain does, and the IF pair has
-* gain to spare, so the shunt takes about 4.5 dB of both. It carries no DC.
-xrsh out_p out_n gnd rppd w=4u l=1.28u
+* coils, 22 pH puts the peak of the output transimpedance near 60 GHz with the extracted core,
+* whose wiring adds 102 fF on each of out_p and out_n
+xlp vcc out_p gnd ostmix_coil l=22p q=10 f0=60e9
+xln vcc out_n gnd ostmix_coil l=22p q=10 f0=60e9
 
 * common-mode trap, series resonant at 2fLO
 * The I-quad emitters follow the full-wave LO, so their capacitance draws a large common-mode
@@ -41,4 +36,10 @@ cw_rf_n rf_n gnd 5f
 * bottom plates of the output coupling, from the kit's cap_rfcmim oxide term at this size
 cbp_rf_p rf_p gnd 10f
 cbp_rf_n rf_n gnd 10f
+
+* differential shunt across the outputs
+* The 2fLO leakage scales with the differential load just as the gain does, and the IF pair has
+* gain to spare, so the shunt trades some of both. It carries no DC. It stays the last device
+* of the cell, so that the kit's mismatch draws of every other device do not move with it.
+xrsh out_p out_n gnd rppd w=2u l=0.96u
 .ends ostmix_load
