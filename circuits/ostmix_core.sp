@@ -70,7 +70,7 @@ xqif_n30 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n31 c_n ifb_n e_n gnd npn13G2 Nx=1
 xqif_n32 c_n ifb_n e_n gnd npn13G2 Nx=1
 
-* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 0.9 + 3.9 = 7.3 ohm at tt by hand
+* degeneration, 2.5 ohm each half, so R_tot = 2.5 + 0.9 + 3.9 = 7.3 ohm at tt by hand, 8.2 ohm simulated
 * A wider resistor would give more gain, but it no longer fits under the drawn IF pair.
 xrdeg_p e_p d_p gnd rppd w=80u l=0.5u
 xrdeg_n d_n e_n gnd rppd w=80u l=0.5u
