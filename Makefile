@@ -17,7 +17,7 @@ help:
 	@echo "make rtot              emitter resistance of one IF side, on the schematic"
 	@echo "make rc-check          conversion with the core extracted with wire resistance, against capacitance only"
 	@echo "make crossings         the shortest benches at the crossings, as a table"
-	@echo "make leakage-64        the leakage bench over 64 mismatch samples"
+	@echo "make leakage-64        the leakage bench over 64 mismatch samples (PLO_DBM=3 for LO +3 dBm)"
 	@echo "make leakage-nominal   2fLO output of the extracted core with no mismatch"
 	@echo "make netcap            capacitance of the matched nets of the extracted core"
 	@echo "make stress-lo         stress at LO +3 and +5 dBm, 3.6 V, three corners"
@@ -102,9 +102,12 @@ lo-swing: layout
 lo-ac: layout
 	signoff sim signoff/ostmix.toml lo_ac --corner tt,slow_cold,fast_hot -j 3
 
-# a longer mismatch run of the leakage bench, outside CI (design review DR1)
+# a longer mismatch run of the leakage bench, outside CI (design review DR1, DR23, DR29),
+# at LO 0 dBm unless PLO_DBM is given (make leakage-64 PLO_DBM=3)
+PLO_DBM ?= 0
 leakage-64: layout
-	signoff sim signoff/ostmix.toml leakage --corner tt --samples 64
+	signoff sim signoff/ostmix.toml leakage --corner tt --samples 64 --at plo_dbm=$(PLO_DBM) \
+	  --out build/signoff/leakage-64-lo$(PLO_DBM)
 
 # 2fLO output of the extracted core with no mismatch, the layout's own imbalance
 leakage-nominal: layout
