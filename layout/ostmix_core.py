@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 from ostmix.wires import Network, cuts, read_itf, strip  # noqa: E402
 
 # Matched devices and the IF degeneration, as in circuits/ostmix_core.sp
-IF_COUNT = 16
+IF_COUNT = 32
 Q_COUNT = 8
 I_COUNT = 16
 DEGENERATION_W = 80.0
