@@ -298,42 +298,82 @@ IF_ROWS = IF_COUNT // (COLUMNS // 2)
 BAR_GAP = 2.5
 M_BAR = 3.0
 BASE_BAR = 3.0
-OVER_BAR = 5.0
+OVER_BARS = {"ilo": 2.0, "out": 5.0}
+STUB_WIDTHS = {"ilo": 2.0, "out": 10.0}
+QLO_BAR = 2.0
+QLO_STUB = 4.0
+Q_TAP_LENGTH = 4.0
+GAP_CLEARANCE = 2.0
 I_BARS = ["ilo_p", "out_p", "out_n", "ilo_n"]
-assert len(I_BARS) == I_ROWS
+Q_BARS = ["qlo_p", "qlo_n"]
+assert len(I_BARS) == I_ROWS and len(Q_BARS) == Q_ROWS
 
 i_rows = array("i", 0.0, I_PLAN, I_DEVICES, I_ROWS)
 ground_strip(i_rows[0] + 5.36)
 core_top = i_rows[0] + 9.0
-for net, y in zip(I_BARS, i_rows):
+def over_row(net, y, width, stub):
+    """A TopMetal1 bar over one row of an array, from the far end of the array to the port stub
+    on its own side. The output stubs widen away from the base rows."""
     side = -1 if net.endswith("_p") else 1
-    x0, x1 = (-EDGE, ARRAY_SPAN[1]) if side < 0 else (ARRAY_SPAN[0], EDGE)
-    box("TopMetal1", x0, y - OVER_BAR / 2, x1, y + OVER_BAR / 2)
-    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - OVER_BAR / 2, y + OVER_BAR / 2, None)
-for side, nets in ((-1, ("ilo_p", "out_p")), (1, ("ilo_n", "out_n"))):
-    # the outer stub takes the heights of the far side's two bars
-    rows = [BARS[net][2:4] for net in I_BARS if (net.endswith("_p")) != (side < 0)]
-    low, high = min(y for span in rows for y in span), max(y for span in rows for y in span)
-    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), low, side * EDGE, high)
-    outer = nets[1]
-    y0, y1 = BARS[outer][2:4]
-    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), min(y0, low), side * EDGE, max(y1, high))
-    for net in nets:
-        y0, y1 = BARS[net][2:4]
-        width = (max(y1, high) - min(y0, low)) if net == outer else (y1 - y0)
-        STUBS[net] = {"x": side * ARRAY_SPAN[1], "landing": None, "length": EDGE - ARRAY_SPAN[1], "width": width}
-        label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
+    x0, x1 = (-ARRAY_SPAN[1] - 2.0, ARRAY_SPAN[1]) if side < 0 else (ARRAY_SPAN[0], ARRAY_SPAN[1] + 2.0)
+    box("TopMetal1", x0, y - width / 2, x1, y + width / 2)
+    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - width / 2, y + width / 2, None)
+    y0, y1 = y - stub / 2, y + stub / 2
+    if net.startswith("out"):
+        y0, y1 = (y + width / 2 - stub, y + width / 2) if side < 0 else (y - width / 2, y - width / 2 + stub)
+    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), y0, side * EDGE, y1)
+    STUBS[net] = {"x": side * ARRAY_SPAN[1], "length": EDGE - ARRAY_SPAN[1], "width": y1 - y0}
+    label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
+
+
+def via_column(x, y0, y1):
+    """One column of TopVia1 cuts under a TopMetal1 bar, on a strap as narrow as 0.62 um; the
+    bar gives the 0.42 um enclosure and the strap the 0.1 um one."""
+    count = int((y1 - y0 - 0.84 + 0.42) // 0.84)
+    assert count > 0, (x, y0, y1)
+    bottom = grid((y0 + y1 - count * 0.42 - (count - 1) * 0.42) / 2)
+    for j in range(count):
+        box("TopVia1", x - 0.21, bottom + j * 0.84, x + 0.21, bottom + j * 0.84 + 0.42)
+    return count
+
+
+# Taps stay on their own straps, so that no tap plate lies over the emitter strap beside it.
+# Each tap's lower cuts run along its strap beyond the bar, where the strap has no neighbour on
+# the upper metals, and only the TopVia1 cuts stay under the bar.
+TAP_LENGTH = 6.0
+BASE_TAP = (BASE_BAND[0] - 0.1, BASE_BAND[1])
+
+
+def collector_tap(k, net):
+    y0, y1 = BARS[net][2:4]
+    middle = (y0 + y1) / 2
+    x0, x1 = at(k, COLLECTOR_BAND)
+    low, high = middle - TAP_LENGTH / 2, middle + TAP_LENGTH / 2
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        box(metal, x0, low, x1, high)
+    ohm = sum(cuts(vias(name, x0, low, x1, high), VIA_OHMS[name]) for name in ("Via2", "Via3", "Via4"))
+    return ohm + cuts(via_column((x0 + x1) / 2, y0, y1), VIA_OHMS["TopVia1"])
+
+
+def base_tap(k, net, span=None, length=TAP_LENGTH):
+    y0, y1 = span or BARS[net][2:4]
+    middle = (y0 + y1) / 2
+    low, high = middle - length / 2, middle + length / 2
+    x0, x1 = at(k, BASE_TAP)
+    for metal in ("Metal4", "Metal5"):
+        box(metal, x0, low, x1, high)
+    band_x0, band_x1 = at(k, BASE_BAND)
+    box("Metal3", band_x0, low, band_x1, high)
+    ohm = sum(cuts(vias(name, band_x0, low, band_x1, high), VIA_OHMS[name]) for name in ("Via3", "Via4"))
+    return ohm + cuts(via_column((x0 + x1) / 2, y0, y1), VIA_OHMS["TopVia1"])
+
+
+for net, y in zip(I_BARS, i_rows):
+    over_row(net, y, OVER_BARS[net[:-2]], STUB_WIDTHS[net[:-2]])
 for k, device in enumerate(I_PLAN):
     collector, base, _ = I_DEVICES[device]
-    y0, y1 = BARS[collector][2:4]
-    x0, x1 = at(k, COLLECTOR_BAND)
-    ohm = cuts(vias("Via2", x0, y0, x1, y1), VIA_OHMS["Via2"])
-    x0, x1 = at(k, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
-    TAPS[("i", "c", k)] = ohm + stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
-    y0, y1 = BARS[base][2:4]
-    x0, x1 = at(k, (BASE_BAND[0], EMITTER_BAND[1]))
-    TAPS[("i", "b", k)] = stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
-
+    TAPS[("i", "c", k)] = collector_tap(k, collector)
+    TAPS[("i", "b", k)] = base_tap(k, base)
 
 # Grounded Metal5 shields just beyond the outer rows of the I quad give ilo_p and ilo_n the same
 # neighbours, and the one under ilo_n keeps it off the m_p bar.
@@ -369,15 +409,9 @@ box("Metal4", -CROSS - 0.6, lower_low, 2.6, upper_high)
 M_CROSS_CUTS = (vias("Via4", -CROSS - 0.6, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high))
 BARS["m_p"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 BARS["m_n"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
-level = lower_low - BAR_GAP
-for net, height in (("qlo_p", BASE_BAR), ("qlo_n", BASE_BAR)):
-    bar(net, level - height, level)
-    level -= height + BAR_GAP
-gap_low = level + BAR_GAP - 1.5
+gap_low = lower_low - GAP_CLEARANCE
 q_top = gap_low - 0.3 - CELL_TOP
 ground_strip((gap_high + gap_low) / 2 - 0.4)
-stub_out("qlo_p", BARS["qlo_n"][2], BARS["qlo_p"][3])
-stub_out("qlo_n", BARS["qlo_n"][2], BARS["qlo_p"][3])
 g1_strip = (gap_high + gap_low) / 2 - 0.4
 for y0, y1, strip_y in SHIELDS:
     strip_y = g1_strip if strip_y is None else strip_y
@@ -397,8 +431,45 @@ for k, device in enumerate(Q_PLAN):
     band(k, "c", q_rows[0], gap_low + JOG)
     band(k, "c", gap_low, gap_low + JOG, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
     TAPS[("m", k)] = tap(x0, x1, "Metal3", *m_track(collector, k))
-    band(k, "b", q_rows[0] + BASE_REACH[0], BARS["qlo_p"][3])
-    TAPS[("q", "b", k)] = tap(*at(k, BASE_BAND), "Metal3", *BARS[base][2:4])
+
+# The Q quad's base bars are TopMetal1 laid over its two rows and change rows in the middle,
+# qlo_p over the upper row on the left and qlo_n on the right, so that both nets see the m
+# tracks above and the IF base bars below alike. qlo_p changes rows on a TopMetal1 jog and
+# qlo_n crosses under it on Metal5, between the base taps of the two middle columns.
+upper_row, lower_row = q_rows
+half_bar = QLO_BAR / 2
+JOG_HALF = 0.85
+CROSS_INNER = JOG_HALF + 1.7
+CROSS_OUTER = CROSS_INNER + 4.0
+cross_high = upper_row - half_bar - 1.7 - 0.42
+cross_low = lower_row + half_bar + 1.7 + 0.42
+box("TopMetal1", -ARRAY_SPAN[1] - 2.0, upper_row - half_bar, JOG_HALF, upper_row + half_bar)
+box("TopMetal1", -JOG_HALF, lower_row - half_bar, JOG_HALF, upper_row + half_bar)
+box("TopMetal1", -JOG_HALF, lower_row - half_bar, ARRAY_SPAN[1], lower_row + half_bar)
+box("TopMetal1", ARRAY_SPAN[0], lower_row - half_bar, -CROSS_INNER, lower_row + half_bar)
+box("TopMetal1", -CROSS_OUTER, lower_row - half_bar, -CROSS_INNER, cross_high + 0.42)
+box("TopMetal1", CROSS_INNER, cross_low - 0.42, CROSS_OUTER, upper_row + half_bar)
+box("TopMetal1", CROSS_INNER, upper_row - half_bar, ARRAY_SPAN[1] + 2.0, upper_row + half_bar)
+box("Metal5", -CROSS_OUTER, cross_low, CROSS_OUTER, cross_high)
+Q_CROSS_CUTS = []
+for x0, x1 in ((-CROSS_OUTER, -CROSS_INNER), (CROSS_INNER, CROSS_OUTER)):
+    count = 0
+    for j in range(int((x1 - x0 - 0.84 + 0.42) // 0.84)):
+        x = x0 + 0.42 + j * 0.84
+        count += via_column(x + 0.21, cross_low - 0.32, cross_high + 0.32)
+    Q_CROSS_CUTS.append(count)
+Q_ROW_OF = {("qlo_p", -1): upper_row, ("qlo_p", 1): lower_row, ("qlo_n", -1): lower_row, ("qlo_n", 1): upper_row}
+for net in Q_BARS:
+    side = -1 if net.endswith("_p") else 1
+    y = Q_ROW_OF[(net, side)]
+    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - half_bar, y + half_bar, None)
+    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), y - QLO_STUB / 2, side * EDGE, y + QLO_STUB / 2)
+    STUBS[net] = {"x": side * ARRAY_SPAN[1], "length": EDGE - ARRAY_SPAN[1], "width": QLO_STUB}
+    label(net, "TopMetal1", side * (EDGE - 0.5), y, True)
+for k, device in enumerate(Q_PLAN):
+    net = Q_DEVICES[device][1]
+    y = Q_ROW_OF[(net, -1 if k < COLUMNS // 2 else 1)]
+    TAPS[("q", "b", k)] = base_tap(k, net, (y - half_bar, y + half_bar), Q_TAP_LENGTH)
 
 
 # Gap between the Q quad and the IF pair: each half's Q emitters and IF collectors on one Metal2
@@ -748,17 +819,44 @@ def quad_bases(net, name, plan, devices, rows):
     for k, device in enumerate(plan):
         if devices[device][1] != net:
             continue
-        if name == "i":
-            ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
-            network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
-        else:
-            ends, end = column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
-            network.add(end, (net, "m5", column_x(k)), TAPS[(name, "b", k)])
+        if name == "q":
+            row = Q_ROW_OF[(net, -1 if k < COLUMNS // 2 else 1)]
+            y0, y1 = row - QLO_BAR / 2, row + QLO_BAR / 2
+        ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
+        network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
         sources += ends
         points.append(column_x(k))
     if name == "i":
         return network, sources, over_bar(network, net, points)
-    return network, sources, port(network, net, points)
+    return network, sources, crossed_bar(network, net, points)
+
+
+def crossed_bar(network, net, points):
+    """The Q base bar of one net: its two halves on different rows, joined in the middle by the
+    TopMetal1 jog (qlo_p) or the Metal5 crossing (qlo_n), and the stub."""
+    stub = STUBS[net]
+    xs = sorted(set(points + [stub["x"]]))
+    left = [x for x in xs if x < 0]
+    right = [x for x in xs if x > 0]
+    for half in (left, right):
+        for a, b in zip(half, half[1:]):
+            network.add((net, "tm1", a), (net, "tm1", b), strip(b - a, QLO_BAR, [TM1]))
+    rise = upper_row - lower_row
+    if net == "qlo_p":
+        middle = (strip(-JOG_HALF - left[-1], QLO_BAR, [TM1]) + strip(rise, 2 * JOG_HALF, [TM1])
+                  + strip(right[0] + JOG_HALF, QLO_BAR, [TM1]))
+    else:
+        width = CROSS_OUTER - CROSS_INNER
+        middle = (strip(-CROSS_OUTER - left[-1] + width / 2, QLO_BAR, [TM1])
+                  + strip((cross_low + cross_high) / 2 - lower_row, width, [TM1])
+                  + cuts(Q_CROSS_CUTS[0], VIA_OHMS["TopVia1"])
+                  + strip(2 * CROSS_OUTER - width, cross_high - cross_low, [M5])
+                  + cuts(Q_CROSS_CUTS[1], VIA_OHMS["TopVia1"])
+                  + strip(upper_row - (cross_low + cross_high) / 2, width, [TM1])
+                  + strip(right[0] - CROSS_OUTER + width / 2, QLO_BAR, [TM1]))
+    network.add((net, "tm1", left[-1]), (net, "tm1", right[0]), middle)
+    network.add((net, "tm1", stub["x"]), (net, "port"), strip(stub["length"], stub["width"], [TM1]))
+    return [(net, "port")]
 
 
 def m_path(net):
