@@ -299,7 +299,7 @@ BAR_GAP = 2.5
 M_BAR = 3.0
 BASE_BAR = 3.0
 OVER_BARS = {"ilo": 2.0, "out": 5.0}
-STUB_WIDTHS = {"ilo": 2.0, "out": 10.0}
+STUB_WIDTHS = {"ilo": 3.0, "out": 10.0}
 QLO_BAR = 2.0
 QLO_STUB = 4.0
 Q_TAP_LENGTH = 4.0
@@ -341,6 +341,7 @@ def via_column(x, y0, y1):
 # Each tap's lower cuts run along its strap beyond the bar, where the strap has no neighbour on
 # the upper metals, and only the TopVia1 cuts stay under the bar.
 TAP_LENGTH = 6.0
+BASE_TAP_LENGTH = 3.0
 BASE_TAP = (BASE_BAND[0] - 0.1, BASE_BAND[1])
 
 
@@ -355,7 +356,7 @@ def collector_tap(k, net):
     return ohm + cuts(via_column((x0 + x1) / 2, y0, y1), VIA_OHMS["TopVia1"])
 
 
-def base_tap(k, net, span=None, length=TAP_LENGTH):
+def base_tap(k, net, span=None, length=BASE_TAP_LENGTH):
     y0, y1 = span or BARS[net][2:4]
     middle = (y0 + y1) / 2
     low, high = middle - length / 2, middle + length / 2
