@@ -82,7 +82,12 @@ def box(name, x0, y0, x1, y1, purpose="drawing"):
     top.shapes(layer(name, purpose)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def vias(name, x0, y0, x1, y1):
+def via_count(name, x0, y0, x1, y1, draw=False):
+    """The number of cuts that vias() puts in a box, without drawing them."""
+    return vias(name, x0, y0, x1, y1, draw)
+
+
+def vias(name, x0, y0, x1, y1, draw=True):
     """Fill a box with as many cuts as fit at the kit's pitch, and return their number."""
     size, space, margin = (0.42, 0.42, 0.42) if name == "TopVia1" else (0.19, 0.22, 0.05)
     x0, x1 = sorted((x0, x1))
@@ -99,7 +104,7 @@ def vias(name, x0, y0, x1, y1):
     assert columns > 0 and rows > 0, (name, x0, y0, x1, y1)
     left = grid((x0 + x1 - columns * size - (columns - 1) * space) / 2)
     bottom = grid((y0 + y1 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
+    for i in range(columns if draw else 0):
         for j in range(rows):
             x, y = left + i * (size + space), bottom + j * (size + space)
             box(name, x, y, x + size, y + size)
@@ -402,12 +407,13 @@ def m_track(net, k):
 
 (upper_low, upper_high), (lower_low, lower_high) = M_TRACKS["upper"], M_TRACKS["lower"]
 box("Metal5", ARRAY_SPAN[0], upper_low, CROSS, upper_high)
-box("Metal5", CROSS - 1.0, lower_low, CROSS, upper_high)
-box("Metal5", CROSS - 1.0, lower_low, ARRAY_SPAN[1], lower_high)
+RISER = (CROSS - 1.0, CROSS)
+box("Metal5", RISER[0], lower_low, RISER[1], upper_high)
+box("Metal5", RISER[0], lower_low, ARRAY_SPAN[1], lower_high)
 box("Metal5", ARRAY_SPAN[0], lower_low, -CROSS, lower_high)
 box("Metal5", CROSS + 0.6, upper_low, ARRAY_SPAN[1], upper_high)
-box("Metal4", -CROSS - 0.6, lower_low, 2.6, upper_high)
-M_CROSS_CUTS = (vias("Via4", -CROSS - 0.6, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high))
+box("Metal4", -CROSS - 1.0, lower_low, 2.6, upper_high)
+M_CROSS_CUTS = [vias("Via4", -CROSS - 1.0, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high)]
 BARS["m_p"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 BARS["m_n"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 gap_low = lower_low - GAP_CLEARANCE
@@ -432,6 +438,11 @@ for k, device in enumerate(Q_PLAN):
     band(k, "c", q_rows[0], gap_low + JOG)
     band(k, "c", gap_low, gap_low + JOG, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
     TAPS[("m", k)] = tap(x0, x1, "Metal3", *m_track(collector, k))
+    if k == COLUMNS // 2:
+        # The m_n bridge under the crossing runs into this column's tap, whose Via4 cuts then
+        # join it to the upper track beside the bridge's own.
+        assert collector == "m_n" and m_track(collector, k) == M_TRACKS["upper"]
+        M_CROSS_CUTS[1] += via_count("Via4", x0, upper_low, x1, upper_high)
 
 # The Q quad's base bars are TopMetal1 laid over its two rows and change rows in the middle,
 # qlo_p over the upper row on the left and qlo_n on the right, so that both nets see the m
@@ -475,7 +486,8 @@ for k, device in enumerate(Q_PLAN):
 
 # Gap between the Q quad and the IF pair: each half's Q emitters and IF collectors on one Metal2
 # plate, and the IF base bars, one a half
-c_high = q_rows[-1] + CELL_BOTTOM - 0.3
+# The IF base bars keep 1.5 um more from the Q quad's lower base bar than the cell rules ask.
+c_high = q_rows[-1] + CELL_BOTTOM - 1.8
 C_PLATE = 3.0
 for side, net in ((-1, "ifb_p"), (1, "ifb_n")):
     bar(net, c_high - 0.5 - BASE_BAR, c_high - 0.5, *sorted((side * ARRAY_SPAN[1], side * 1.0)))
@@ -884,7 +896,8 @@ def m_path(net):
             network.add((net, "m5", a), (net, "m5", b), strip(b - a, M_BAR, [M5]))
     rise = upper_high - lower_low
     if net == "m_p":
-        crossing = strip(CROSS - left[-1], M_BAR, [M5]) + strip(rise, 1.0, [M5]) + strip(right[0] - CROSS + 1.0, M_BAR, [M5])
+        crossing = (strip(CROSS - left[-1], M_BAR, [M5]) + strip(rise, RISER[1] - RISER[0], [M5])
+                    + strip(right[0] - RISER[0], M_BAR, [M5]))
     else:
         crossing = (strip(-CROSS - left[-1], M_BAR, [M5]) + cuts(M_CROSS_CUTS[0], VIA_OHMS["Via4"])
                     + strip(2.2 + CROSS, rise, [M4]) + cuts(M_CROSS_CUTS[1], VIA_OHMS["Via4"])
