@@ -444,44 +444,13 @@ for k, device in enumerate(Q_PLAN):
         assert collector == "m_n" and m_track(collector, k) == M_TRACKS["upper"]
         M_CROSS_CUTS[1] += via_count("Via4", x0, upper_low, x1, upper_high)
 
-# The Q quad's base bars are TopMetal1 laid over its two rows and change rows in the middle,
-# qlo_p over the upper row on the left and qlo_n on the right, so that both nets see the m
-# tracks above and the IF base bars below alike. qlo_p changes rows on a TopMetal1 jog and
-# qlo_n crosses under it on Metal5, between the base taps of the two middle columns.
-upper_row, lower_row = q_rows
-half_bar = QLO_BAR / 2
-JOG_HALF = 0.85
-CROSS_INNER = JOG_HALF + 1.7
-CROSS_OUTER = CROSS_INNER + 4.0
-cross_high = upper_row - half_bar - 1.7 - 0.42
-cross_low = lower_row + half_bar + 1.7 + 0.42
-box("TopMetal1", -ARRAY_SPAN[1] - 2.0, upper_row - half_bar, JOG_HALF, upper_row + half_bar)
-box("TopMetal1", -JOG_HALF, lower_row - half_bar, JOG_HALF, upper_row + half_bar)
-box("TopMetal1", -JOG_HALF, lower_row - half_bar, ARRAY_SPAN[1], lower_row + half_bar)
-box("TopMetal1", ARRAY_SPAN[0], lower_row - half_bar, -CROSS_INNER, lower_row + half_bar)
-box("TopMetal1", -CROSS_OUTER, lower_row - half_bar, -CROSS_INNER, cross_high + 0.42)
-box("TopMetal1", CROSS_INNER, cross_low - 0.42, CROSS_OUTER, upper_row + half_bar)
-box("TopMetal1", CROSS_INNER, upper_row - half_bar, ARRAY_SPAN[1] + 2.0, upper_row + half_bar)
-box("Metal5", -CROSS_OUTER, cross_low, CROSS_OUTER, cross_high)
-Q_CROSS_CUTS = []
-for x0, x1 in ((-CROSS_OUTER, -CROSS_INNER), (CROSS_INNER, CROSS_OUTER)):
-    count = 0
-    for j in range(int((x1 - x0 - 0.84 + 0.42) // 0.84)):
-        x = x0 + 0.42 + j * 0.84
-        count += via_column(x + 0.21, cross_low - 0.32, cross_high + 0.32)
-    Q_CROSS_CUTS.append(count)
-Q_ROW_OF = {("qlo_p", -1): upper_row, ("qlo_p", 1): lower_row, ("qlo_n", -1): lower_row, ("qlo_n", 1): upper_row}
-for net in Q_BARS:
-    side = -1 if net.endswith("_p") else 1
-    y = Q_ROW_OF[(net, side)]
-    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - half_bar, y + half_bar, None)
-    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), y - QLO_STUB / 2, side * EDGE, y + QLO_STUB / 2)
-    STUBS[net] = {"x": side * ARRAY_SPAN[1], "length": EDGE - ARRAY_SPAN[1], "width": QLO_STUB}
-    label(net, "TopMetal1", side * (EDGE - 0.5), y, True)
+# The Q quad's base bars are TopMetal1 laid over its two rows, qlo_p over the upper one and
+# qlo_n over the lower, tapped along each base strap as in the I quad. Their ports sit at the
+# heights of their rows.
+for net, y in zip(Q_BARS, q_rows):
+    over_row(net, y, QLO_BAR, QLO_STUB)
 for k, device in enumerate(Q_PLAN):
-    net = Q_DEVICES[device][1]
-    y = Q_ROW_OF[(net, -1 if k < COLUMNS // 2 else 1)]
-    TAPS[("q", "b", k)] = base_tap(k, net, (y - half_bar, y + half_bar), Q_TAP_LENGTH)
+    TAPS[("q", "b", k)] = base_tap(k, Q_DEVICES[device][1], length=Q_TAP_LENGTH)
 
 
 # Gap between the Q quad and the IF pair: each half's Q emitters and IF collectors on one Metal2
@@ -801,7 +770,7 @@ def tapped_column(network, tag, ys, which, device_ohm, tap_y):
 
 
 def over_bar(network, net, points):
-    """A TopMetal1 bar over the I quad through the given x positions, and its stub."""
+    """A TopMetal1 bar over an array through the given x positions, and its stub."""
     stub = STUBS[net]
     y0, y1 = BARS[net][2:4]
     xs = sorted(set(points + [stub["x"]]))
@@ -832,44 +801,11 @@ def quad_bases(net, name, plan, devices, rows):
     for k, device in enumerate(plan):
         if devices[device][1] != net:
             continue
-        if name == "q":
-            row = Q_ROW_OF[(net, -1 if k < COLUMNS // 2 else 1)]
-            y0, y1 = row - QLO_BAR / 2, row + QLO_BAR / 2
         ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
         network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
         sources += ends
         points.append(column_x(k))
-    if name == "i":
-        return network, sources, over_bar(network, net, points)
-    return network, sources, crossed_bar(network, net, points)
-
-
-def crossed_bar(network, net, points):
-    """The Q base bar of one net: its two halves on different rows, joined in the middle by the
-    TopMetal1 jog (qlo_p) or the Metal5 crossing (qlo_n), and the stub."""
-    stub = STUBS[net]
-    xs = sorted(set(points + [stub["x"]]))
-    left = [x for x in xs if x < 0]
-    right = [x for x in xs if x > 0]
-    for half in (left, right):
-        for a, b in zip(half, half[1:]):
-            network.add((net, "tm1", a), (net, "tm1", b), strip(b - a, QLO_BAR, [TM1]))
-    rise = upper_row - lower_row
-    if net == "qlo_p":
-        middle = (strip(-JOG_HALF - left[-1], QLO_BAR, [TM1]) + strip(rise, 2 * JOG_HALF, [TM1])
-                  + strip(right[0] + JOG_HALF, QLO_BAR, [TM1]))
-    else:
-        width = CROSS_OUTER - CROSS_INNER
-        middle = (strip(-CROSS_OUTER - left[-1] + width / 2, QLO_BAR, [TM1])
-                  + strip((cross_low + cross_high) / 2 - lower_row, width, [TM1])
-                  + cuts(Q_CROSS_CUTS[0], VIA_OHMS["TopVia1"])
-                  + strip(2 * CROSS_OUTER - width, cross_high - cross_low, [M5])
-                  + cuts(Q_CROSS_CUTS[1], VIA_OHMS["TopVia1"])
-                  + strip(upper_row - (cross_low + cross_high) / 2, width, [TM1])
-                  + strip(right[0] - CROSS_OUTER + width / 2, QLO_BAR, [TM1]))
-    network.add((net, "tm1", left[-1]), (net, "tm1", right[0]), middle)
-    network.add((net, "tm1", stub["x"]), (net, "port"), strip(stub["length"], stub["width"], [TM1]))
-    return [(net, "port")]
+    return network, sources, over_bar(network, net, points)
 
 
 def m_path(net):
