@@ -3,13 +3,16 @@
 import argparse
 import sys
 
-from ostmix.crossings import TableError, read_log
+from ostmix.crossings import RUN_LINE, TableError, read_log
 
 
 def gains(path, corners):
+    # Only the runs at the bench's own operating point count. signoff sim prints the runs at other
+    # .param values (plo_dbm=-3) under the same corner, in the order they finish.
     try:
         with open(path) as handle:
-            figures, _ = read_log(handle)
+            lines = [line for line in handle if not (RUN_LINE.match(line) and RUN_LINE.match(line).group(3).strip())]
+        figures, _ = read_log(lines)
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}")
     found = {}
