@@ -11,7 +11,7 @@ script, and LVS holds them to the schematic.
 
 .. figure:: ostmix_core_layout.png
 
-   The drawn core, 200.1 um by 541.8 um (108,394 um2), made by ``make layout-png``
+   The drawn core, 200.1 um by 547.8 um (109,595 um2), made by ``make layout-png``
    (layout/render.py). From the top: I quad, Q quad, IF pair, degeneration resistors, emitter
    bypass, tail sinks and the mirror tree, with the sinks' drain runs down both edges.
 
@@ -19,8 +19,8 @@ Floorplan
 ---------
 
 The three npn arrays are stacked and share sixteen columns at a 6.7 um pitch. Every column of
-an array holds one device, repeated down the rows (four rows in the I quad, two in the Q quad
-and the IF pair), and carries three vertical straps in bands of its own: the emitter on
+an array holds one device, repeated down the rows (four rows in the I quad and the IF pair, two in
+the Q quad), and carries three vertical straps in bands of its own: the emitter on
 Metal2, which is the PCell's own emitter pad, the base on Metal3 on one side and the collector
 on Metal2 on the other. The left half of the core is drawn as the mirror image of the right,
 with the p and n nets of out, m, c, e and d swapped, so the bands face the other way there.
@@ -39,17 +39,25 @@ So the IF, LO and output currents flow down the columns and hardly at all across
 The m nets still need joining across the columns, because at any LO phase only one of each
 Q pair conducts. Their Metal5 bars share two tracks and change places in the middle, m_p on
 the upper track on the left and m_n on the right, which keeps the two halves mirror images.
-m_p crosses on Metal5 and m_n under it on Metal4. The qlo bars (Metal5 and TopMetal1) lie under
-the m tracks, and every Q base strap runs up to the top of both, so that qlo_p and qlo_n see
-the same.
+m_p crosses on Metal5 and m_n under it on Metal4, whose bridge lands on the lower track through
+a 1 um wide array of Via4 cuts and on the upper track both through its own cuts and through
+the tap of the middle m_n column, which it runs into.
 
-The I quad's output and base bars are TopMetal1 laid over its four rows, ilo_p, out_p, out_n
-and ilo_n from the top, and every collector and base strap is tapped up to its bar part way
-along its own column. Grounded Metal5 shields lie just beyond the two outer rows, so that ilo_p
-and ilo_n have the same neighbours. Each port bar runs on to its own side of the core, the p
-nets to the left edge and the n nets to the right, and widens there into the room left by the
-bars of the other side. The IF base bars are one a half, ifb_p on the left and ifb_n on the
-right, between the Q quad and the IF pair.
+The output and base bars of both quads are TopMetal1 laid over the rows: ilo_p, out_p, out_n
+and ilo_n from the top of the I quad, qlo_p and qlo_n over the Q quad's two rows. Each bar
+runs on to its own side of the core as the port, the p nets to the left edge and the n nets
+to the right. The bars are as narrow as their budgets allow, because most of their
+capacitance is fringe to whatever lies beside and below them: 5 um for out, 2 um for ilo and
+qlo. The output stubs widen to 10 um towards the middle rows, where the bars of the other side
+have ended. Every collector and base strap is tapped up to its bar part way along its own
+column, and each tap stays on its own strap (a collector tap is Metal3 to Metal5 on the 0.8 um
+collector band, 6 um long, a base tap Metal4 and Metal5 on the base band, 3 um long in the I
+quad and 4 um in the Q quad), with one column of TopVia1 cuts under the bar. Note that a tap
+drawn wider, over the emitter strap beside it, couples the LO and output nets to m through
+Metal3 lying directly on the Metal2 emitter, as the wider taps of the earlier drawing did. Grounded Metal5 shields lie just beyond the I quad's
+two outer rows, so that ilo_p and ilo_n have the same neighbours. The IF base bars are one a
+half, ifb_p on the left and ifb_n on the right, between the Q quad and the IF pair, 1.5 um
+further from the Q quad than the cell rules ask so that qlo_n sees less of them.
 
 Each degeneration resistor (rppd, 80 um by 0.5 um) lies flat under its half of the IF pair.
 Its lower terminal is stacked from Metal1 to TopMetal1 over its whole width and goes straight
@@ -91,7 +99,7 @@ Matching and symmetry
      - each switching pair has its centroid in the middle of its half; the halves mirror with
        c and m swapped
    * - IF pair
-     - xqif_p in the left eight columns, xqif_n in the right eight, two rows each
+     - xqif_p in the left eight columns, xqif_n in the right eight, four rows each
      - mirror images with p and n swapped; the two sides' centroids lie 53.6 um apart
    * - tail sinks
      - 20 slices interdigitated in two rows
@@ -107,27 +115,28 @@ bypass capacitors face the other way in the schematic, which lets the plate colu
 each other without changing the circuit. There are no dummy devices.
 
 The extracted capacitances show how far the pairs agree (fF, ``make netcap`` on the
-capacitance-only extraction). The extraction holds 2.58 pF of wiring capacitance in all.
+capacitance-only extraction). The extraction holds 2.57 pF of wiring capacitance in all.
 
 ==============  ========  ========  ==========
 nets            p         n         difference
 ==============  ========  ========  ==========
-out_p, out_n    101.60    101.80    -0.20
-m_p, m_n        139.78    141.08    -1.31
-c_p, c_n        58.45     58.45     0.00
-e_p, e_n        544.29    550.38    -6.09
+out_p, out_n    84.08     84.08     0.00
+m_p, m_n        109.07    109.65    -0.58
+c_p, c_n        87.37     87.38     -0.01
+e_p, e_n        567.24    573.34    -6.09
 d_p, d_n        321.90    319.24    +2.66
-ilo_p, ilo_n    88.77     90.40     -1.63
-qlo_p, qlo_n    63.31     63.93     -0.62
-ifb_p, ifb_n    45.02     45.02     0.00
+ilo_p, ilo_n    68.83     70.22     -1.39
+qlo_p, qlo_n    41.92     42.46     -0.54
+ifb_p, ifb_n    69.22     69.80     -0.58
 ==============  ========  ========  ==========
 
 The couplings that turn the m nets' common-mode 2fLO into output are out_p and out_n to each m
-net: 13.25 fF and 13.51 fF to m_p, 13.67 fF and 13.45 fF to m_n. The balance of m_p against
-m_n matters most. When the m bars were drawn one above the other, m_p over m_n, m_p had 3.1 fF
-more than m_n, and the conversion bench at tt with the core extracted (capacitance only, no
-mismatch) gave a 2fLO output of -39.4 dBm. With the tracks changing places in the middle the
-same run gives -64.5 dBm.
+net: 10.03 fF and 10.34 fF to m_p, 10.34 fF and 10.03 fF to m_n. The I bases couple to m_p
+with 7.73 fF (ilo_p) and 8.46 fF (ilo_n), and to m_n with 7.76 fF and 8.48 fF. The balance of
+m_p against m_n matters most. When the m bars were drawn one above the other, m_p over m_n,
+m_p had 3.1 fF more than m_n, and the conversion bench at tt with the core extracted
+(capacitance only, no mismatch) gave a 2fLO output of -39.4 dBm. With the tracks changing places in the middle the
+same run gave -64.5 dBm on the earlier drawing with 16 IF devices a side.
 
 Wire resistance
 ---------------
@@ -149,27 +158,28 @@ budgets split the 0.5 dB that the wiring may cost the conversion gain.
 ====================  ===============================  ========  ======
 path                  from, to                         wire      budget
 ====================  ===============================  ========  ======
-e_p + d_p             IF emitters to the bypass        0.184     0.2
-e_n + d_n             IF emitters to the bypass        0.184     0.2
-out_p, out_n          I collectors to the port         0.328     0.5
-m_p, m_n              I emitters to Q collectors       0.349     0.5
-c_p, c_n              Q emitters to IF collectors      0.310     0.5
-ilo_p, ilo_n          I bases to the port              0.556     2.0
-                                                       0.568
-qlo_p, qlo_n          Q bases to the port              1.073     2.0
-                                                       0.977
+e_p + d_p             IF emitters to the bypass        0.177     0.2
+e_n + d_n             IF emitters to the bypass        0.177     0.2
+out_p, out_n          I collectors to the port         0.457     0.5
+m_p, m_n              I emitters to Q collectors       0.318     0.5
+c_p, c_n              Q emitters to IF collectors      0.353     0.5
+ilo_p, ilo_n          I bases to the port              1.409     2.0
+                                                       1.439
+qlo_p, qlo_n          Q bases to the port              1.266     2.0
+                                                       1.273
 ====================  ===============================  ========  ======
 
-Of the IF emitter path, 0.131 ohm lies between the emitters and the resistor (0.070 ohm of it
+Of the IF emitter path, 0.124 ohm lies between the emitters and the resistor (0.035 ohm of it
 in the PCells' emitter cuts) and 0.053 ohm between the resistor and the bypass plates.
 
 The budgeted m and c figures count every Q device as conducting. At one LO phase only one
-device of each Q pair does, and the script prints that case too: 1.152 ohm on m_p with xqq1
-alone on, 1.588 ohm on m_n with xqq3 alone on, and 0.464 ohm on c_p and c_n. The m current
+device of each Q pair does, and the script prints that case too: 1.090 ohm on m_p with xqq1
+alone on, 1.116 ohm on m_n with xqq3 alone on, and 0.516 ohm on c_p and c_n. The m current
 then comes from one half of the core only, because xqq1 and xqq4 must sit over the IF sides
 whose collectors they take, and half of it crosses the middle on the m tracks, where the
-crossing is narrow. Both m figures are over the 0.5 ohm budget. A resistive extraction cannot
-show it, since the m nets touch npn terminals only. Interleaving the IF sides column by column
+crossing is narrow (a 1 um Metal5 riser for m_p, Via4 cuts at both ends of the Metal4 bridge
+for m_n). Both m figures are over the 0.5 ohm budget. A resistive extraction cannot show it,
+since the m nets touch npn terminals only. Interleaving the IF sides column by column
 would keep the m current local, but then the two resistors would have to share the space under
 the pair.
 
@@ -184,7 +194,7 @@ port          metal       place
 ============  ==========  ====================================================
 out_p, out_n  TopMetal1   left and right edge, at the second and third I rows
 ilo_p, ilo_n  TopMetal1   left edge at the top I row, right edge at the bottom one
-qlo_p, qlo_n  TopMetal1   left and right edge, between the I and Q quads
+qlo_p, qlo_n  TopMetal1   left edge at the upper Q row, right edge at the lower one
 ifb_p, ifb_n  TopMetal1   left and right edge, between the Q quad and the IF pair
 iref          Metal2      reference drain, at the bottom
 ilad          Metal2      ladder mirror drain, at the bottom
@@ -207,18 +217,23 @@ extraction and the conversion bench with the core extracted, and the planted swa
 (tests/faults/layout_swapped_base.patch), which LVS catches. Sign-off keeps the
 capacitance-only extraction. ``make rc-check`` runs the conversion bench with the core
 extracted with resistance at tt and fast_hot and sets each gain beside the capacitance-only
-one. On this core it gave:
+one. On this core (32 IF devices a side, with the IF stage's load) it gave:
 
 ==========  ===========  ==========  ==========
 corner      resistance   c only      difference
 ==========  ===========  ==========  ==========
-tt          4.774 dB     5.024 dB    -0.250 dB
-fast_hot    4.405 dB     4.691 dB    -0.286 dB
+tt          3.301 dB     3.412 dB    -0.111 dB
+fast_hot    1.986 dB     2.144 dB    -0.158 dB
 ==========  ===========  ==========  ==========
+
+The same capacitance-only runs give 1.518 dB at tt and 0.212 dB at fast_hot at LO -3 dBm.
+Note that the load coils and the LO base coils were tuned for the wiring of the earlier
+drawing, so these gains are not yet those of a retuned mixer (the load peaks at 62.3 GHz at tt
+in the lo_ac bench).
 
 The conversion bench also prints the tail sinks' lowest drain voltage, read on e_p and e_n
 (sink_vds_min_v). With the drain-run drop of 7.5 mV taken off, the sinks keep these Vds
-(capacitance-only extraction, the resistive one in brackets): 0.334 V (0.333 V) at tt,
-0.338 V (0.338 V) at fast_hot, and 0.310 V (0.310 V) at fast_hot_3v0 from benches/design.toml,
-the lowest corner. The last is 10 mV over the 0.3 V floor. With no mismatch the same runs give
-a 2fLO output of -64.5 dBm at tt (-65.6 dBm with resistance).
+(capacitance-only extraction, the resistive one in brackets): 0.360 V (0.359 V) at tt and
+0.366 V (0.365 V) at fast_hot. The fast_hot_3v0 crossing of benches/design.toml, the lowest
+corner, was not run on this core. With no mismatch the capacitance-only extraction gives a
+2fLO output of LEAKAGE dBm at tt (``make leakage-nominal``); it was not run with resistance.
