@@ -19,8 +19,8 @@ Floorplan
 ---------
 
 The three npn arrays are stacked and share sixteen columns at a 6.7 um pitch. Every column of
-an array holds one device, repeated down the rows (four rows in the I quad and the IF pair, two in
-the Q quad), and carries three vertical straps in bands of its own: the emitter on
+an array holds one device, repeated down the rows (four rows in the I quad and the IF pair,
+two in the Q quad), and carries three vertical straps in bands of its own: the emitter on
 Metal2, which is the PCell's own emitter pad, the base on Metal3 on one side and the collector
 on Metal2 on the other. The left half of the core is drawn as the mirror image of the right,
 with the p and n nets of out, m, c, e and d swapped, so the bands face the other way there.
@@ -47,9 +47,11 @@ The output and base bars of both quads are TopMetal1 laid over the rows: ilo_p, 
 and ilo_n from the top of the I quad, qlo_p and qlo_n over the Q quad's two rows. Each bar
 runs on to its own side of the core as the port, the p nets to the left edge and the n nets
 to the right. The bars are as narrow as their budgets allow, because most of their
-capacitance is fringe to whatever lies beside and below them: 5 um for out, 2 um for ilo and
-qlo. The output stubs widen to 10 um towards the middle rows, where the bars of the other side
-have ended. Every collector and base strap is tapped up to its bar part way along its own
+capacitance is fringe to whatever lies beside and below them: 5 um for out, 2.6 um for ilo
+and 2 um for qlo. The output stubs widen to 10 um towards the middle rows, where the bars of
+the other side have ended, and the ilo stubs to 5 um. The ilo bars are wide enough for two
+TopVia1 cuts a tap, so that with the planted swapped base (half of ilo_p's columns lost) the
+script still stays within the base budget and writes the GDS that LVS must reject. Every collector and base strap is tapped up to its bar part way along its own
 column, and each tap stays on its own strap (a collector tap is Metal3 to Metal5 on the 0.8 um
 collector band, 6 um long, a base tap Metal4 and Metal5 on the base band, 3 um long in the I
 quad and 4 um in the Q quad), with one column of TopVia1 cuts under the bar. Note that a tap
@@ -120,19 +122,19 @@ capacitance-only extraction). The extraction holds 2.57 pF of wiring capacitance
 ==============  ========  ========  ==========
 nets            p         n         difference
 ==============  ========  ========  ==========
-out_p, out_n    84.08     84.08     0.00
-m_p, m_n        109.07    109.65    -0.58
+out_p, out_n    85.01     85.04     -0.03
+m_p, m_n        109.21    109.80    -0.59
 c_p, c_n        87.37     87.38     -0.01
 e_p, e_n        567.24    573.34    -6.09
 d_p, d_n        321.90    319.24    +2.66
-ilo_p, ilo_n    68.83     70.22     -1.39
+ilo_p, ilo_n    71.31     72.68     -1.37
 qlo_p, qlo_n    41.92     42.46     -0.54
 ifb_p, ifb_n    69.22     69.80     -0.58
 ==============  ========  ========  ==========
 
 The couplings that turn the m nets' common-mode 2fLO into output are out_p and out_n to each m
-net: 10.03 fF and 10.34 fF to m_p, 10.34 fF and 10.03 fF to m_n. The I bases couple to m_p
-with 7.73 fF (ilo_p) and 8.46 fF (ilo_n), and to m_n with 7.76 fF and 8.48 fF. The balance of
+net: 10.01 fF and 10.32 fF to m_p, 10.32 fF and 10.01 fF to m_n. The I bases couple to m_p
+with 7.78 fF (ilo_p) and 8.59 fF (ilo_n), and to m_n with 7.80 fF and 8.62 fF. The balance of
 m_p against m_n matters most. When the m bars were drawn one above the other, m_p over m_n,
 m_p had 3.1 fF more than m_n, and the conversion bench at tt with the core extracted
 (capacitance only, no mismatch) gave a 2fLO output of -39.4 dBm. With the tracks changing places in the middle the
@@ -163,8 +165,8 @@ e_n + d_n             IF emitters to the bypass        0.177     0.2
 out_p, out_n          I collectors to the port         0.457     0.5
 m_p, m_n              I emitters to Q collectors       0.318     0.5
 c_p, c_n              Q emitters to IF collectors      0.353     0.5
-ilo_p, ilo_n          I bases to the port              1.409     2.0
-                                                       1.439
+ilo_p, ilo_n          I bases to the port              1.087     2.0
+                                                       1.111
 qlo_p, qlo_n          Q bases to the port              1.266     2.0
                                                        1.273
 ====================  ===============================  ========  ======
@@ -222,13 +224,14 @@ one. On this core (32 IF devices a side, with the IF stage's load) it gave:
 ==========  ===========  ==========  ==========
 corner      resistance   c only      difference
 ==========  ===========  ==========  ==========
-tt          3.301 dB     3.412 dB    -0.111 dB
-fast_hot    1.986 dB     2.144 dB    -0.158 dB
+tt          3.307 dB     3.419 dB    -0.112 dB
+fast_hot    2.016 dB     2.174 dB    -0.158 dB
 ==========  ===========  ==========  ==========
 
-The same capacitance-only runs give 1.518 dB at tt and 0.212 dB at fast_hot at LO -3 dBm.
+The same capacitance-only runs give 1.534 dB at tt and 0.243 dB at fast_hot at LO -3 dBm, and
+a Q-quad drive of 364 mV at tt and LO 0 dBm (``swing_q_mv``).
 Note that the load coils and the LO base coils were tuned for the wiring of the earlier
-drawing, so these gains are not yet those of a retuned mixer (the load peaks at 62.3 GHz at tt
+drawing, so these gains are not yet those of a retuned mixer (the load peaks at 62.2 GHz at tt
 in the lo_ac bench).
 
 The conversion bench also prints the tail sinks' lowest drain voltage, read on e_p and e_n
@@ -236,4 +239,4 @@ The conversion bench also prints the tail sinks' lowest drain voltage, read on e
 (capacitance-only extraction, the resistive one in brackets): 0.360 V (0.359 V) at tt and
 0.366 V (0.365 V) at fast_hot. The fast_hot_3v0 crossing of benches/design.toml, the lowest
 corner, was not run on this core. With no mismatch the capacitance-only extraction gives a
-2fLO output of LEAKAGE dBm at tt (``make leakage-nominal``); it was not run with resistance.
+2fLO output of -62.7 dBm at tt (``make leakage-nominal``); it was not run with resistance.
