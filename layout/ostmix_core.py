@@ -82,7 +82,12 @@ def box(name, x0, y0, x1, y1, purpose="drawing"):
     top.shapes(layer(name, purpose)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def vias(name, x0, y0, x1, y1):
+def via_count(name, x0, y0, x1, y1, draw=False):
+    """The number of cuts that vias() puts in a box, without drawing them."""
+    return vias(name, x0, y0, x1, y1, draw)
+
+
+def vias(name, x0, y0, x1, y1, draw=True):
     """Fill a box with as many cuts as fit at the kit's pitch, and return their number."""
     size, space, margin = (0.42, 0.42, 0.42) if name == "TopVia1" else (0.19, 0.22, 0.05)
     x0, x1 = sorted((x0, x1))
@@ -99,7 +104,7 @@ def vias(name, x0, y0, x1, y1):
     assert columns > 0 and rows > 0, (name, x0, y0, x1, y1)
     left = grid((x0 + x1 - columns * size - (columns - 1) * space) / 2)
     bottom = grid((y0 + y1 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
+    for i in range(columns if draw else 0):
         for j in range(rows):
             x, y = left + i * (size + space), bottom + j * (size + space)
             box(name, x, y, x + size, y + size)
@@ -298,42 +303,83 @@ IF_ROWS = IF_COUNT // (COLUMNS // 2)
 BAR_GAP = 2.5
 M_BAR = 3.0
 BASE_BAR = 3.0
-OVER_BAR = 5.0
+OVER_BARS = {"ilo": 2.6, "out": 5.0}
+STUB_WIDTHS = {"ilo": 5.0, "out": 10.0}
+QLO_BAR = 2.0
+QLO_STUB = 4.0
+Q_TAP_LENGTH = 4.0
+GAP_CLEARANCE = 2.0
 I_BARS = ["ilo_p", "out_p", "out_n", "ilo_n"]
-assert len(I_BARS) == I_ROWS
+Q_BARS = ["qlo_p", "qlo_n"]
+assert len(I_BARS) == I_ROWS and len(Q_BARS) == Q_ROWS
 
 i_rows = array("i", 0.0, I_PLAN, I_DEVICES, I_ROWS)
 ground_strip(i_rows[0] + 5.36)
 core_top = i_rows[0] + 9.0
-for net, y in zip(I_BARS, i_rows):
+def over_row(net, y, width, stub):
+    """A TopMetal1 bar over one row of an array, from the far end of the array to the port stub
+    on its own side. The output stubs widen away from the base rows."""
     side = -1 if net.endswith("_p") else 1
-    x0, x1 = (-EDGE, ARRAY_SPAN[1]) if side < 0 else (ARRAY_SPAN[0], EDGE)
-    box("TopMetal1", x0, y - OVER_BAR / 2, x1, y + OVER_BAR / 2)
-    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - OVER_BAR / 2, y + OVER_BAR / 2, None)
-for side, nets in ((-1, ("ilo_p", "out_p")), (1, ("ilo_n", "out_n"))):
-    # the outer stub takes the heights of the far side's two bars
-    rows = [BARS[net][2:4] for net in I_BARS if (net.endswith("_p")) != (side < 0)]
-    low, high = min(y for span in rows for y in span), max(y for span in rows for y in span)
-    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), low, side * EDGE, high)
-    outer = nets[1]
-    y0, y1 = BARS[outer][2:4]
-    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), min(y0, low), side * EDGE, max(y1, high))
-    for net in nets:
-        y0, y1 = BARS[net][2:4]
-        width = (max(y1, high) - min(y0, low)) if net == outer else (y1 - y0)
-        STUBS[net] = {"x": side * ARRAY_SPAN[1], "landing": None, "length": EDGE - ARRAY_SPAN[1], "width": width}
-        label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
+    x0, x1 = (-ARRAY_SPAN[1] - 2.0, ARRAY_SPAN[1]) if side < 0 else (ARRAY_SPAN[0], ARRAY_SPAN[1] + 2.0)
+    box("TopMetal1", x0, y - width / 2, x1, y + width / 2)
+    BARS[net] = (ARRAY_SPAN[0], ARRAY_SPAN[1], y - width / 2, y + width / 2, None)
+    y0, y1 = y - stub / 2, y + stub / 2
+    if net.startswith("out"):
+        y0, y1 = (y + width / 2 - stub, y + width / 2) if side < 0 else (y - width / 2, y - width / 2 + stub)
+    box("TopMetal1", side * (ARRAY_SPAN[1] + 2.0), y0, side * EDGE, y1)
+    STUBS[net] = {"x": side * ARRAY_SPAN[1], "length": EDGE - ARRAY_SPAN[1], "width": y1 - y0}
+    label(net, "TopMetal1", side * (EDGE - 0.5), (y0 + y1) / 2, True)
+
+
+def via_column(x, y0, y1):
+    """One column of TopVia1 cuts under a TopMetal1 bar, on a strap as narrow as 0.62 um; the
+    bar gives the 0.42 um enclosure and the strap the 0.1 um one."""
+    count = int((y1 - y0 - 0.84 + 0.42) // 0.84)
+    assert count > 0, (x, y0, y1)
+    bottom = grid((y0 + y1 - count * 0.42 - (count - 1) * 0.42) / 2)
+    for j in range(count):
+        box("TopVia1", x - 0.21, bottom + j * 0.84, x + 0.21, bottom + j * 0.84 + 0.42)
+    return count
+
+
+# Taps stay on their own straps, so that no tap plate lies over the emitter strap beside it.
+# Each tap's lower cuts run along its strap beyond the bar, where the strap has no neighbour on
+# the upper metals, and only the TopVia1 cuts stay under the bar.
+TAP_LENGTH = 6.0
+BASE_TAP_LENGTH = 3.0
+BASE_TAP = (BASE_BAND[0] - 0.1, BASE_BAND[1])
+
+
+def collector_tap(k, net):
+    y0, y1 = BARS[net][2:4]
+    middle = (y0 + y1) / 2
+    x0, x1 = at(k, COLLECTOR_BAND)
+    low, high = middle - TAP_LENGTH / 2, middle + TAP_LENGTH / 2
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        box(metal, x0, low, x1, high)
+    ohm = sum(cuts(vias(name, x0, low, x1, high), VIA_OHMS[name]) for name in ("Via2", "Via3", "Via4"))
+    return ohm + cuts(via_column((x0 + x1) / 2, y0, y1), VIA_OHMS["TopVia1"])
+
+
+def base_tap(k, net, span=None, length=BASE_TAP_LENGTH):
+    y0, y1 = span or BARS[net][2:4]
+    middle = (y0 + y1) / 2
+    low, high = middle - length / 2, middle + length / 2
+    x0, x1 = at(k, BASE_TAP)
+    for metal in ("Metal4", "Metal5"):
+        box(metal, x0, low, x1, high)
+    band_x0, band_x1 = at(k, BASE_BAND)
+    box("Metal3", band_x0, low, band_x1, high)
+    ohm = sum(cuts(vias(name, band_x0, low, band_x1, high), VIA_OHMS[name]) for name in ("Via3", "Via4"))
+    return ohm + cuts(via_column((x0 + x1) / 2, y0, y1), VIA_OHMS["TopVia1"])
+
+
+for net, y in zip(I_BARS, i_rows):
+    over_row(net, y, OVER_BARS[net[:-2]], STUB_WIDTHS[net[:-2]])
 for k, device in enumerate(I_PLAN):
     collector, base, _ = I_DEVICES[device]
-    y0, y1 = BARS[collector][2:4]
-    x0, x1 = at(k, COLLECTOR_BAND)
-    ohm = cuts(vias("Via2", x0, y0, x1, y1), VIA_OHMS["Via2"])
-    x0, x1 = at(k, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
-    TAPS[("i", "c", k)] = ohm + stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
-    y0, y1 = BARS[base][2:4]
-    x0, x1 = at(k, (BASE_BAND[0], EMITTER_BAND[1]))
-    TAPS[("i", "b", k)] = stack(x0, y0, x1, y1, "Metal3", "TopMetal1")
-
+    TAPS[("i", "c", k)] = collector_tap(k, collector)
+    TAPS[("i", "b", k)] = base_tap(k, base)
 
 # Grounded Metal5 shields just beyond the outer rows of the I quad give ilo_p and ilo_n the same
 # neighbours, and the one under ilo_n keeps it off the m_p bar.
@@ -361,23 +407,18 @@ def m_track(net, k):
 
 (upper_low, upper_high), (lower_low, lower_high) = M_TRACKS["upper"], M_TRACKS["lower"]
 box("Metal5", ARRAY_SPAN[0], upper_low, CROSS, upper_high)
-box("Metal5", CROSS - 1.0, lower_low, CROSS, upper_high)
-box("Metal5", CROSS - 1.0, lower_low, ARRAY_SPAN[1], lower_high)
+RISER = (CROSS - 1.0, CROSS)
+box("Metal5", RISER[0], lower_low, RISER[1], upper_high)
+box("Metal5", RISER[0], lower_low, ARRAY_SPAN[1], lower_high)
 box("Metal5", ARRAY_SPAN[0], lower_low, -CROSS, lower_high)
 box("Metal5", CROSS + 0.6, upper_low, ARRAY_SPAN[1], upper_high)
-box("Metal4", -CROSS - 0.6, lower_low, 2.6, upper_high)
-M_CROSS_CUTS = (vias("Via4", -CROSS - 0.6, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high))
+box("Metal4", -CROSS - 1.0, lower_low, 2.6, upper_high)
+M_CROSS_CUTS = [vias("Via4", -CROSS - 1.0, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high)]
 BARS["m_p"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 BARS["m_n"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
-level = lower_low - BAR_GAP
-for net, height in (("qlo_p", BASE_BAR), ("qlo_n", BASE_BAR)):
-    bar(net, level - height, level)
-    level -= height + BAR_GAP
-gap_low = level + BAR_GAP - 1.5
+gap_low = lower_low - GAP_CLEARANCE
 q_top = gap_low - 0.3 - CELL_TOP
 ground_strip((gap_high + gap_low) / 2 - 0.4)
-stub_out("qlo_p", BARS["qlo_n"][2], BARS["qlo_p"][3])
-stub_out("qlo_n", BARS["qlo_n"][2], BARS["qlo_p"][3])
 g1_strip = (gap_high + gap_low) / 2 - 0.4
 for y0, y1, strip_y in SHIELDS:
     strip_y = g1_strip if strip_y is None else strip_y
@@ -397,13 +438,25 @@ for k, device in enumerate(Q_PLAN):
     band(k, "c", q_rows[0], gap_low + JOG)
     band(k, "c", gap_low, gap_low + JOG, (EMITTER_BAND[0], COLLECTOR_BAND[1]))
     TAPS[("m", k)] = tap(x0, x1, "Metal3", *m_track(collector, k))
-    band(k, "b", q_rows[0] + BASE_REACH[0], BARS["qlo_p"][3])
-    TAPS[("q", "b", k)] = tap(*at(k, BASE_BAND), "Metal3", *BARS[base][2:4])
+    if k == COLUMNS // 2:
+        # The m_n bridge under the crossing runs into this column's tap, whose Via4 cuts then
+        # join it to the upper track beside the bridge's own.
+        assert collector == "m_n" and m_track(collector, k) == M_TRACKS["upper"]
+        M_CROSS_CUTS[1] += via_count("Via4", x0, upper_low, x1, upper_high)
+
+# The Q quad's base bars are TopMetal1 laid over its two rows, qlo_p over the upper one and
+# qlo_n over the lower, tapped along each base strap as in the I quad. Their ports sit at the
+# heights of their rows.
+for net, y in zip(Q_BARS, q_rows):
+    over_row(net, y, QLO_BAR, QLO_STUB)
+for k, device in enumerate(Q_PLAN):
+    TAPS[("q", "b", k)] = base_tap(k, Q_DEVICES[device][1], length=Q_TAP_LENGTH)
 
 
 # Gap between the Q quad and the IF pair: each half's Q emitters and IF collectors on one Metal2
 # plate, and the IF base bars, one a half
-c_high = q_rows[-1] + CELL_BOTTOM - 0.3
+# The IF base bars keep 1.5 um more from the Q quad's lower base bar than the cell rules ask.
+c_high = q_rows[-1] + CELL_BOTTOM - 1.8
 C_PLATE = 3.0
 for side, net in ((-1, "ifb_p"), (1, "ifb_n")):
     bar(net, c_high - 0.5 - BASE_BAR, c_high - 0.5, *sorted((side * ARRAY_SPAN[1], side * 1.0)))
@@ -717,7 +770,7 @@ def tapped_column(network, tag, ys, which, device_ohm, tap_y):
 
 
 def over_bar(network, net, points):
-    """A TopMetal1 bar over the I quad through the given x positions, and its stub."""
+    """A TopMetal1 bar over an array through the given x positions, and its stub."""
     stub = STUBS[net]
     y0, y1 = BARS[net][2:4]
     xs = sorted(set(points + [stub["x"]]))
@@ -748,17 +801,11 @@ def quad_bases(net, name, plan, devices, rows):
     for k, device in enumerate(plan):
         if devices[device][1] != net:
             continue
-        if name == "i":
-            ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
-            network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
-        else:
-            ends, end = column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
-            network.add(end, (net, "m5", column_x(k)), TAPS[(name, "b", k)])
+        ends, end = tapped_column(network, (name, k), rows, "b", ARRAYS[name]["vias"]["b"] + BASE_LINK, (y0 + y1) / 2)
+        network.add(end, (net, "tm1", column_x(k)), TAPS[(name, "b", k)])
         sources += ends
         points.append(column_x(k))
-    if name == "i":
-        return network, sources, over_bar(network, net, points)
-    return network, sources, port(network, net, points)
+    return network, sources, over_bar(network, net, points)
 
 
 def m_path(net):
@@ -785,7 +832,8 @@ def m_path(net):
             network.add((net, "m5", a), (net, "m5", b), strip(b - a, M_BAR, [M5]))
     rise = upper_high - lower_low
     if net == "m_p":
-        crossing = strip(CROSS - left[-1], M_BAR, [M5]) + strip(rise, 1.0, [M5]) + strip(right[0] - CROSS + 1.0, M_BAR, [M5])
+        crossing = (strip(CROSS - left[-1], M_BAR, [M5]) + strip(rise, RISER[1] - RISER[0], [M5])
+                    + strip(right[0] - RISER[0], M_BAR, [M5]))
     else:
         crossing = (strip(-CROSS - left[-1], M_BAR, [M5]) + cuts(M_CROSS_CUTS[0], VIA_OHMS["Via4"])
                     + strip(2.2 + CROSS, rise, [M4]) + cuts(M_CROSS_CUTS[1], VIA_OHMS["Via4"])
