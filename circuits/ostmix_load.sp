@@ -1,10 +1,10 @@
 * ostmix_load: tuned collector load, common-mode trap and output coupling
 .subckt ostmix_load vcc gnd out_p out_n rf_p rf_n
 
-* coils, 22 pH puts the peak of the output transimpedance near 60 GHz with the extracted core,
-* whose wiring adds 102 fF on each of out_p and out_n
-xlp vcc out_p gnd ostmix_coil l=22p q=10 f0=60e9
-xln vcc out_n gnd ostmix_coil l=22p q=10 f0=60e9
+* coils, 24 pH puts the peak of the output transimpedance near 60 GHz with the extracted core,
+* whose wiring adds 85 fF on each of out_p and out_n
+xlp vcc out_p gnd ostmix_coil l=24p q=10 f0=60e9
+xln vcc out_n gnd ostmix_coil l=24p q=10 f0=60e9
 
 * common-mode trap, series resonant at 2fLO
 * The I-quad emitters follow the full-wave LO, so their capacitance draws a large common-mode

@@ -6,8 +6,8 @@ xrs_p in_p b_p gnd rppd w=10u l=0.5u
 xrs_n in_n b_n gnd rppd w=10u l=0.5u
 
 * followers, 4 x Nx=1 a side
-* At 4 mA of sink 16 mA/um2, fT 306 GHz (tables/ft_tt.csv, Vce 1.2 row); at 1.2 mA
-* 4.8 mA/um2, fT 200 GHz. Vce near 1.0 V.
+* At 4 mA of sink 16 mA/um2, fT 306 GHz (tables/ft_tt.csv, Vce 1.2 row); at 1.4 mA
+* 5.6 mA/um2, fT about 210 GHz. Vce near 1.0 V.
 xqf_p1 vcc b_p e_p gnd npn13G2 Nx=1
 xqf_p2 vcc b_p e_p gnd npn13G2 Nx=1
 xqf_p3 vcc b_p e_p gnd npn13G2 Nx=1
@@ -18,8 +18,8 @@ xqf_n3 vcc b_n e_n gnd npn13G2 Nx=1
 xqf_n4 vcc b_n e_n gnd npn13G2 Nx=1
 
 * 300 ohm hides the sink's 0.3 pF drain from the emitter
-* At slow_cold and 3.0 V it drops 1.31 V at 4 mA, which leaves the sink 0.66 V, and 0.44 V
-* at 1.2 mA.
+* At slow_cold and 3.0 V it drops 1.31 V at 4 mA, which leaves the sink 0.66 V. At 1.4 mA
+* the sink keeps about 0.4 V (0.44 V simulated at 1.2 mA, less 60 mV across the feed by hand).
 xre_p e_p s_p gnd rppd w=8u l=9.1u
 xre_n e_n s_n gnd rppd w=8u l=9.1u
 
