@@ -72,10 +72,11 @@ With the core drawn and extracted, the same 64-sample run (``make leakage-64``) 
 over the limit. The worst is -35.7 dBm (sample 51), the median -46.8 dBm and the rms 2fLO
 amplitude 2.82 mV, and the eight CI samples reach -44.4 dBm at worst. With no mismatch the
 extracted core gives -59.4 dBm (``make leakage-nominal``), so the layout adds little of its own.
-We have not taken apart why the drawn core leaks less than the schematic did. Its netlist
-holds the devices in another order, with 24 dummies among them, so every sample is a different
-draw, and its gain is 1.7 dB higher at tt. The mechanism of the design review's DR13 is
-unchanged, and 0.7 dB is all the margin that the 64 samples show.
+That run did not show a better layout. The extracted netlist holds the devices in another
+order, with 24 dummies among them, so every sample is a different draw, and over seeds 1 to 8 the
+I-quad output area imbalance happened to be small (rms 0.41 against an expected 0.80). The eight
+CI samples were a benign draw, and 0.7 dB is all the margin that the 64 samples showed. The IF
+stage redesign below is the fix.
 
 Q-quad headroom with the LO on
 ------------------------------
@@ -326,3 +327,96 @@ pulses a step or two wide at 0.5 ps, and every figure of the bench was lost with
 The limit is now worked out from the model's own drives and the 2fLO coefficient of the
 switches, which is all that changes the USB. On the tt parameters of the same run it gives
 9.777 dB against 9.788 dB simulated, and lo_power_1db moves from +2.68 to +2.64 dBm.
+
+Wire resistance hidden from the first drawn core
+------------------------------------------------
+
+The first drawn core was signed off with a capacitance-only extraction, which cannot see a wire in
+series with a signal path. Its IF emitters reached the degeneration resistors through 0.8 um
+Metal3 spines about 198 um long, past both tail rows, and the IF signal current flowed along
+them. Extracted with resistance, the IF emitters saw 24.7 ohm (e_p) and 31.0 ohm (e_n) on top of
+the 9 ohm of R_tot, and the conversion gain fell from 7.61 to -3.79 dB at tt. We redrew the core
+so that each half of the IF pair lands straight on its own resistor, the resistor's lower terminal
+stacks straight up onto the bypass plates, and the long edge runs carry only the sinks' DC. The
+layout script now prints every signal path's wire resistance against its budget and refuses to
+write a GDS when one is over, and ``make rc-check`` extracts the core with resistance.
+
+Wide bars on the redrawn core
+-----------------------------
+
+The first redraw joined every column with 200 um Metal5 and TopMetal1 bars 1.7 um apart. out,
+ilo, qlo and m reached 160 to 250 fF, the quad drive fell to 310 mV and the capacitance-only gain
+to -2.4 dB at tt. Trimming the bars to the array width, narrowing the straps and taking the
+collectors and their joins on Metal2 brought the wiring to 2.58 pF in all (out 102 fF, m 140 fF,
+ilo 89 fF, qlo 63 fF), against 1.69 pF for the first core. That was still heavy for the tanks
+tuned on the first core: the load peaked at 53.4 GHz and the I drive fell (lo_ac bench at tt).
+A second pass spent the resistance budgets' slack on capacitance. The I-quad bars went to 5 um
+(out) and 2.6 um (ilo), each tap got its own strap, and the Q base bars left the gap between the
+quads for one 2 um TopMetal1 bar over each Q row. That gave out 85 fF, m 109 fF, ilo 72 fF and
+qlo 42 fF, with every path within budget. Taps confined to their straps first put out at
+0.756 ohm, because a 0.8 um band holds only two columns of Via2 to Via4 cuts, so the lower cuts
+now run 6 um along the strap beyond the bar. Base straps on Metal4, a 7.5 um column pitch and 2 um
+m tracks were tried and gave 2 to 6 fF or went over a budget. What remains is mostly the column
+straps and the cells themselves.
+
+Unequal bars and the nominal 2fLO
+---------------------------------
+
+Output bars at two heights gave out_p 14 fF more than out_n, and with no mismatch the 2fLO output
+rose to -36 dBm. Every collector strap now runs past both bars, and the bars lie over the I rows.
+The same fault came back at -39.4 dBm when the m bars sat one above the other, and letting the two
+m tracks change places in the middle brought it to -64.5 dBm. Q base bars that crossed in the
+middle left qlo 1.15 fF out of balance, and one straight bar a row brought it to 0.54 fF. The
+planted swapped-base fault then stopped building, because half of ilo_p's columns lost their
+taps and ilo_p came to 2.23 ohm against 2 ohm, so the script refused the GDS and LVS never saw
+it. The ilo bars are now wide enough for two TopVia1 cuts a tap (1.09 ohm, 1.77 ohm under the
+fault).
+
+Q follower over 1.5 V at LO +5 dBm
+----------------------------------
+
+The stress bench at slow_cold, 3.6 V and LO +5 dBm gave 1.604 V on the Q follower, a cold Vbe
+plus 0.55 V of downward emitter swing. We limited the Q buffer's drive by its sink current.
+Through the 2 pF coupling a follower cannot pull its emitter down faster than its sink allows,
+so above about +1 dBm it conducts only near the base peaks and its emitter rises with the drive.
+These attempts were run on the first drawn core and dropped:
+
+- 2 mA in both buffers: the I drive at -3 dBm fell 10% and the Q follower still reached 1.502 V.
+- 6 mA in the I buffer: the Q quad rose (1.486 V against 1.475 V), because the I drive grew
+  faster than its common mode fell.
+- a series 2fLO trap at the quad bases of both buffers: the starved follower makes the common
+  mode itself, so it fell only from 0.116 V to 0.106 V, for 2.2 dB less gain at tt.
+- anti-parallel diode-connected npn13G2 across the follower bases: 1.462 V with two diodes each
+  way at fast_hot, but their capacitance detuned the hybrid's I arms and cost 1.0 to 1.8 dB.
+
+1.2 mA in the Q buffer and 4 mA in the I buffer was kept for that core. On the redrawn core the
+heavier Q bases starved the 1.2 mA follower far earlier, and the Q quad saw only 269 mV at LO
+0 dBm with 1.22 dB of gain at tt (conversion bench). With the base coils retuned to the new
+wiring, the Q sink was chosen between 1.2 mA (Vcb -0.358 V at LO +3 dBm and slow_cold, 4.85 dB
+at tt) and 1.6 mA (-0.408 V, 5.19 dB) at 1.4 mA (-0.385 V, 5.08 dB).
+
+IF stage for leakage margin
+---------------------------
+
+The leakage follows the load resistance dB for dB, as the gain does, so we raised the IF
+transconductance per milliampere and gave the surplus back through a shunt across the outputs.
+Cutting the degeneration from 2.5 to 0.5 ohm gave 7.36 dB against 5.00 dB with 32 IF devices a
+side on the schematic core, but the redrawn core has one resistor under each half of the IF pair,
+and at 400 um wide the IF emitter path came to 0.79 ohm against its 0.2 ohm budget. The
+degeneration stays at 2.5 ohm and the IF pair was doubled to 32 devices a side instead. With
+0.5 ohm and a 100 ohm shunt the schematic core reached -34.83 dBm at LO +3 dBm (sample 13 of
+64), over the limit, against -38.45 dBm at LO 0 dBm, so the shunt was chosen on the extracted
+core. The leakage bench first stopped with a sign-off error at ``--at plo_dbm=3``, because it
+reached the LO level only through the bench sources; it now names it in a .csparam.
+
+Bench slips found on the way
+----------------------------
+
+The LO AC bench repeats the top level so that it can cut a source into each follower input. It
+still held the old base coils and no sink width when the buffers changed, so its figures were of
+a circuit that no longer existed. It was brought up to the top level, and its comment says that
+both must change together. The crossings table read each bench's figures by bench and corner
+alone, so a run at LO -3 dBm overwrote the 0 dBm figures of the same corner without an error. It
+now keeps each run's settings apart, and a column can name one (``conversion.gain_db@plo_dbm=-3``).
+The rc-check's reader had the same fault and reads only the run at the operating point.
+
