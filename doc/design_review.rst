@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn up, by reading it against the requirements
 and the locked limits and by hand calculation. Each finding below gives the failing case, its
 severity, the fix taken into the plan, the test or run that covers it and what that test or run
-shows now. DR11 came from a second reading of the plan and the limits, and DR13 to DR21
-from the review of the first circuit in transistors. Results are from the schematic at the
-typical corner unless a corner is named. A run that has not been made yet says so.
+shows now. DR11 came from a second reading of the plan and the limits, DR13 to DR21 from the
+review of the first circuit in transistors, DR22 to DR26 from the review of the drawn core,
+and DR27 to DR34 from the review of the work planned beyond the specification. Results are
+from the schematic at the typical corner unless a corner is named, and from the extracted core
+from DR22 on. A run that has not been made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +29,12 @@ typical corner unless a corner is named. A run that has not been made yet says s
        1400 um2 sinks. Quad devices built from repeated Nx=1 instances (16 for each I-quad
        device, 8 for each Q-quad device). I quad driven with 400 mV or more.
      - lo_leakage row, 8 fixed seeds at tt in CI; ``make leakage-64`` outside CI
-     - Met on the extracted core, with little margin. Worst of the 8 CI samples is -44.4 dBm.
-       ``make leakage-64`` gives no sample over the limit, the worst at -35.7 dBm, and an rms
-       2fLO amplitude of 2.82 mV against 7.95 mV. On the schematic the worst of 8 was
-       -33.0 dBm and 64 samples gave 2 over the limit (rms 3.7 mV). The I-quad area mismatch
-       dominates, through the junction capacitances more than through the saturation
-       current (doc/failures.rst).
+     - Met on the extracted core. ``make leakage-64`` gives a worst of -42.40 dBm at LO 0 dBm and
+       -39.01 dBm at LO +3 dBm (sample 42 both times) and an rms 2fLO amplitude of 1.34 mV
+       against the limit's 7.95 mV, after the IF stage redesign of DR13 and DR23. On the
+       schematic the worst of 8 was -33.0 dBm and 64 samples gave 2 over the limit (rms
+       3.7 mV). The I-quad area mismatch dominates, through the junction capacitances more
+       than through the saturation current (doc/failures.rst).
    * - DR2
      - The gain budget left out the npn's own emitter resistance, so R_tot was 19 to 25 ohm and
        the gain near -0.5 dB at typical.
@@ -41,8 +43,10 @@ typical corner unless a corner is named. A run that has not been made yet says s
        rppd and Vt/Ic.
      - function_typical and conversion_gain rows; ``make rtot``, on the schematic, since the
        extracted core no longer names the IF devices whose currents it needs
-     - Met. ``make rtot`` gives 9.40 ohm at tt, 9.23 ohm at slow_cold and 9.58 ohm at
-       fast_hot. The extraction holds capacitance only, so R_tot at 1 GHz is the schematic's.
+     - Met. With 32 instances a side ``make rtot`` gives 8.10 ohm at tt, 7.68 ohm at slow_cold
+       and 8.51 ohm at fast_hot, on the schematic. The drawn core adds 0.177 ohm a side of wire
+       in the IF emitter path (DR22), which the capacitance-only extraction cannot see and
+       ``make rc-check`` measures.
    * - DR3
      - A four-way split into 50 ohm leaves 200 to 225 mV on the quads, and the gain would fall
        2 dB at -3 dBm.
@@ -143,9 +147,10 @@ typical corner unless a corner is named. A run that has not been made yet says s
        reshuffles the 8 CI samples. The drawn core is common centroid with mirrored routing
        so that the layout adds no diagonal imbalance of its own.
      - lo_leakage row; ``make leakage-64``; the 4 fF check below
-     - Met on the extracted core with 0.7 dB to spare over 64 samples (DR1), though the
-       mechanism is unchanged. With no mismatch the extracted core gives -59.4 dBm
-       (``make leakage-nominal``). The 4 fF check was run on the schematic at tt with
+     - Met with margin. The IF pair went to 32 instances a side (R_tot 8.10 ohm at tt) and a
+       160 ohm rppd across the outputs gives the surplus gain back, so leakage minus gain went
+       from about -43 dB to -47.5 dB at tt (worst of 64 at LO 0 dBm, -42.40 dBm, against
+       5.08 dB of gain). See DR23 and DR29. The 4 fF check was run on the schematic at tt with
        the leakage bench's 8 samples and a plain 4 fF capacitor added in a copy of the core.
        Beside the base-emitter junction of xqi2 it moved sample 2 from -33.0 to -29.7 dBm.
        Beside xqi1 it cancelled part of that sample's imbalance (-37.4 dBm), and every other
@@ -276,3 +281,143 @@ typical corner unless a corner is named. A run that has not been made yet says s
      - reading; ``make tables``
      - Corrected. ``make tables`` reproduces the committed tables exactly, and with PDK_ROOT
        unset the generator stops with "PDK_ROOT is not set".
+   * - DR22
+     - The IF emitter path of the first drawn core ran along wire that the capacitance-only
+       extraction cannot see. Each emitter spine was one 0.8 um Metal3 strip about 198 um long
+       from the IF pair past both tail rows to the degeneration resistor. Extracted with
+       resistance, the IF emitters saw 24.7 ohm (e_p) and 31.0 ohm (e_n) more, R_tot went from
+       9 to about 35 ohm and the gain fell to -3.79, -3.69 and -4.94 dB at tt, slow_cold and
+       fast_hot.
+     - serious
+     - The core redrawn so that each half of the IF pair lands straight on its degeneration
+       resistor, the resistor's lower terminal stacks onto the bypass plates, and the long edge
+       runs carry only the sinks' DC. Straps on upper metal join the stacked arrays. The layout
+       script prints every signal path's resistance against its budget and writes no GDS when
+       one is over.
+     - ``make rc-check``; the path table printed by layout/ostmix_core.py
+     - Met. The IF emitter path is 0.177 ohm a side (budget 0.2). ``make rc-check`` gives
+       4.830 dB against 5.077 dB at tt (-0.247 dB) and 3.259 dB against 3.511 dB at fast_hot
+       (-0.252 dB), against -11.4 dB of difference on the first core.
+   * - DR23
+     - The 8 CI seeds are a benign draw for the extracted netlist, whose device order and
+       dummies move the kit's per-instance draws. Over seeds 1 to 8 the I-quad output area
+       imbalance has an rms of 0.41 against an expected 0.80, so the CI row showed -44.4 dBm
+       while 64 samples reached -35.7 dBm.
+     - serious
+     - The IF stage redesigned (DR13). The docs quote the 64-sample figure beside the CI row.
+     - ``make leakage-64`` on the extracted core, worst of 64 at most -38 dBm
+     - Met with margin on 64 samples. The IF pair has 32 devices a side and a 160 ohm rppd
+       across the outputs. ``make leakage-64`` gives a worst of -42.40 dBm (sample 42) at LO 0 dBm and -39.01 dBm (sample 42)
+       at LO +3 dBm (extracted core). The README quotes these beside the CI row.
+   * - DR24
+     - The quad bases carried no estimate for the 2 pF couplings' plates or routes, and the
+       qlo ports sat 52.5 um inside the core outline. With 16 fF of plate and 10 fF of route on
+       each base the gain fell from 7.61 to 7.23 dB at tt.
+     - minor
+     - Plate and route estimates in ostmix_lobuf (see DR34). The Q ports come out at the
+       core's edge.
+     - conversion bench
+     - Met. 6 fF of top plate and route on each quad base. The Q ports sit on the core's
+       side edges. The gain is 5.08 dB at tt with the lighter redrawn core and the retuned
+       coils (conversion bench).
+   * - DR25
+     - The model misses the extracted transistors across the band (+1.14 dB at 57 GHz at tt)
+       and understates their variation across 57 to 64 GHz (2.44 dB against 1.08 dB at
+       fast_hot), so the band row has less margin than it shows.
+     - serious
+     - Not done yet. The band shape is to be fitted from whole-mixer runs at the band edges.
+     - not run yet (``make band-check`` is planned)
+     - Open, listed in signoff/pending.
+   * - DR26
+     - The Q follower peaks at 1.604 V at LO +5 dBm (slow_cold, 3.6 V, IF -20 dBm), about
+       55 mV per dB of LO above +3 dBm.
+     - serious
+     - The Q buffer's drive is limited by its sink. At 1.4 mA its follower cannot pull the
+       emitter down as fast as the load asks above about +1 dBm, so its emitter rises with the
+       drive. The I buffer's 4 mA already runs short near 0 dBm into the heavy I quad.
+     - stress bench at LO +5 dBm, slow_cold and 3.6 V
+     - Met at slow_cold. At LO +5 dBm, 3.6 V and IF -20 dBm the followers peak at 1.344 V (I)
+       and 1.137 V (Q) (``make stress-lo``). The gain at LO -3 dBm is 2.60, 3.51 and 1.14 dB at tt, slow_cold and fast_hot (conversion
+       bench, rows of the project's own).
+   * - DR27
+     - The wiring budgets spent more than the 0.5 dB that the resistive check allows. The
+       PCell's own emitter cuts already make 0.16 ohm a side.
+     - serious
+     - The 0.5 dB split into ohms: 0.2 ohm a side in the IF emitter path, 0.5 ohm on out, m
+       and c, 2 ohm on the quad bases, at typical sheet and via resistance.
+     - the path table of layout/ostmix_core.py; ``make rc-check``
+     - Met on every budgeted path (the table in doc/layout.rst). The m path with one Q
+       device conducting is 1.09 and 1.12 ohm, over 0.5 ohm. It has no budget of its own and the
+       resistive extraction cannot show it, because the m nets touch npn terminals only.
+   * - DR28
+     - At LO +5 dBm the Q quad passes 1.5 V too (1.525 V, slow_cold, 3.6 V). Its peak is the
+       I-tap to Q-tap difference plus the single-ended I drive, so a collector drop in the
+       followers leaves it where it is.
+     - serious
+     - The drive limit of DR26. The Q sink was chosen at 1.4 mA between the Vcb at +3 dBm and
+       the gain.
+     - stress at LO +5 dBm; conversion at LO +3 dBm, slow_cold, 3.0 V
+     - Met at slow_cold, open at the warm corners. At LO +5 dBm, slow_cold and 3.6 V every level
+       stays under 1.5 V: Q quad 1.451 V, I quad 1.326 V, IF pair 1.280 V, followers 1.344 V,
+       ladder diodes 0.905 V (``make stress-lo``). The Q quad reaches 1.512 V at tt and 1.536 V
+       at fast_hot at +5 dBm, listed in signoff/pending. At LO +3 dBm every corner is met
+       (1.414 to 1.477 V). The Q quad's lowest Vcb at +3 dBm, slow_cold and 3.0 V is -0.385 V
+       (``make lo-swing``).
+   * - DR29
+     - The capacitive leakage rises 3.5 dB for 3 dB of LO, so a target at LO 0 dBm alone does
+       not hold at +3 dBm.
+     - serious
+     - The drive limit of DR28 stops the growth above 0 dBm. Targets at both LO levels, and
+       the gain and leakage trade recorded where both cannot be met.
+     - ``make leakage-64`` at LO 0 and +3 dBm
+     - Met. With the drive limit the Q drive grows 2.1 dB from LO 0 to +5 dBm at slow_cold. The
+       worst of 64 samples is -42.40 dBm at LO 0 dBm and -39.01 dBm at LO +3 dBm, 3.4 dB
+       apart. The trade, with only the 160 ohm shunt changed (extracted core, on the redrawn
+       core before the lighter wiring and the buffer retune): no shunt 7.03 dB at fast_hot
+       with an estimated -40.1 and -37.0 dBm, 220 ohm 4.66 dB with -42.3 and -39.2 dBm,
+       160 ohm 3.92 dB with -43.21 and -40.15 dBm from 64-sample runs, 130 ohm 3.33 dB with
+       -43.9 and -40.9 dBm. The estimates shift the 160 ohm runs by each setting's change of
+       nominal 2fLO. 160 ohm is the point chosen, the most margin that leaves fast_hot near
+       1 dB over the 3 dB aim.
+   * - DR30
+     - Power-down by opening the ladder at its vcc end would leave the I quad and the
+       followers at 3.6 V of Vce in standby.
+     - serious
+     - Not done yet. The ladder is to be opened at its ground end.
+     - not run yet (the power-down bench is planned)
+     - Open, listed in signoff/pending.
+   * - DR31
+     - The tail-sink Vds floor is lowest at fast transistors, hot and 3.0 V (0.329 V on the
+       schematic), and the first drawn core's DC routes dropped 40 to 52 mV more.
+     - minor
+     - The sink drain runs widened to 1.13 ohm, a 7.5 mV drop at the tail current. Doubling
+       the IF pair lowered its Vbe and raised the sinks' drain.
+     - conversion bench (sink_vds_min_v); ``make crossings``
+     - Met. The conversion bench prints sink_vds_min_v. Its lowest is 0.335 V at the crossing
+       of fast transistors with slow passives, hot and 3.0 V, about 0.328 V at the sink once the
+       route drop is taken off (``make crossings``, extracted core).
+   * - DR32
+     - A wake-up from power-down is set by the IF bias tap (about 78 ns, 0.37 us to 10 mV),
+       and a wake-up transient at the 0.5 ps step would take about 100 minutes.
+     - minor
+     - Not done yet. The tap is to be precharged or buffered, and the wake-up bench run at a
+       coarse step with its CPU time budgeted first.
+     - not run yet (the power-down bench is planned)
+     - Open, listed in signoff/pending.
+   * - DR33
+     - A band fit checked only at the points it was fitted on is circular.
+     - minor
+     - Not done yet. The band check is to add 58 and 62 GHz, which no fit uses.
+     - not run yet (``make band-check`` is planned)
+     - Open, listed in signoff/pending.
+   * - DR34
+     - DR24's estimate put the couplings' bottom plates on the quad bases, while a drawn
+       buffer puts them on the follower side; 20 fF moved on a 116 to 146 fF base detunes the
+       base tank by 6.5 to 8%.
+     - minor
+     - The couplings' top plate (first terminal of cap_cmim) faces the quad base, with 6 fF
+       of plate and route there, and the 20 fF bottom plate sits on the follower emitter.
+     - conversion bench
+     - Met. The base coils are 300p (I) and 400p (Q) for the redrawn core's base wiring and
+       the plates. The quads see 490 mV (I) and 478 mV (Q) at LO 0 dBm at tt (``make
+       lo-swing``).

@@ -34,31 +34,23 @@ specified, so there is no logic bench or digital flow.
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit d367b1c, which ran the
-core's extracted netlist in every bench. signoff's own table calls them "met on the schematic" because
-the other five cells have no layout. The gain is transducer gain into the PA-driver model, at
-IF -30 dBm and LO 0 dBm.
+the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit CIREV, which ran the
+core's extracted netlist in every bench. signoff's own table calls them "met on the schematic"
+because the other five cells have no layout. The gain is transducer gain into the PA-driver
+model, at IF -30 dBm and LO 0 dBm.
 
-| figure | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| conversion gain, 60 GHz USB | at least 0 dB | 7.61 dB | 7.94 dB | 6.19 dB |
-| supply power | at most 120 mW at tt | 103.1 mW | | |
-| gain change, IF -30 to -20 dBm | at most 1 dB | 0.20 dB | 0.13 dB | 0.12 dB |
-| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.396 V | 1.377 V | 1.417 V |
-| 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -44.4 dBm | | |
-| LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 7.2e-5 mV | 9.9e-5 mV | 4.6e-5 mV |
-| output P1dB (stretch) | at least -14 dBm | -7.5 dBm | -6.8 dBm | -7.2 dBm |
-| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.86 dB | 1.52 dB | 1.08 dB |
-| model against extracted transistors, conversion gain | within 1 dB at tt | 0.30 dB | | |
-| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.64 dBm, not met | +2.83 dBm, not met | +1.67 dBm, not met |
+CIRESULTS
+
+The last two rows are the project's own (signoff/ostmix.toml), not the specification's. The
+2fLO row holds 8 fixed-seed samples in CI. Those 8 draws say little on their own, so the row's
+margin is read from 64 samples (`make leakage-64`, extracted core): the worst of 64 is -42.40 dBm at
+LO 0 dBm and -39.01 dBm at LO +3 dBm.
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
-7.61 dB, 7.94 dB and 6.19 dB at tt, slow_cold and fast_hot. That configuration ends in
-SIGNOFF PASS, and so does the whole mixer's. The model's gain at the operating point is 7.91 dB
-at tt against the transistors' 7.61 dB, and 8.45 dB and 6.31 dB at slow_cold and fast_hot. The
-stretch row lo_power_1db is not met at any corner and gates nothing, and signoff/pending lists
-it with its cause. doc/datasheet.rst gives every row at every corner with its source.
+COREGAINS at tt, slow_cold and fast_hot. CIVERDICT The stretch row lo_power_1db is not met
+at any corner and gates nothing, and signoff/pending lists it with its cause, with the other
+open items. doc/datasheet.rst gives every row at every corner with its source.
 
 ## Model
 
@@ -99,67 +91,122 @@ sweeps with the parameters of the last sign-off run and draws doc/datasheet.rst'
 
 ![the drawn core](doc/ostmix_core_layout.png)
 
-The core is 171.7 um by 581.0 um (99,733 um2), drawn by layout/ostmix_core.py from the kit's
-npn13G2, nmosHV, rppd and cmim cells, with the quads and the IF pair in common centroid, the
-tail sinks interdigitated and each differential pair routed as a mirror image. doc/layout.rst
-describes the floorplan and the matching. The picture is made by `make layout-png`
-(layout/render.py). DRC is clean and LVS matches in the CI run above. The extraction holds
-capacitance only, 1.69 pF of wiring in all.
+The core is 200.1 um by 547.8 um (109,595 um2), drawn by layout/ostmix_core.py from the kit's
+npn13G2, nmosHV, rppd and cmim cells. The I quad, the Q quad and the IF pair are stacked in
+sixteen shared columns, so the IF, LO and output currents run down the columns onto the device
+below and hardly at all across the core. Each half of the IF pair lands straight on its own
+degeneration resistor, whose lower terminal stacks onto the bypass plates, and the long runs
+down the core's edges carry only the tail sinks' DC. The left half is the mirror image of the
+right, and the sinks are interdigitated. doc/layout.rst describes the floorplan and the
+matching. The picture is made by `make layout-png` (layout/render.py). DRC is clean and LVS
+matches in the CI run above. Sign-off extracts capacitance only, 2.57 pF of wiring in all.
+
+Because that extraction cannot see a wire in series with a signal path, `make layout` prints
+each path's wire resistance from the drawn geometry, at the kit's typical sheet and via
+resistance with the PCells' own cuts counted, and writes no GDS when a path is over its budget:
+
+| path | wire | budget |
+|---|---|---|
+| IF emitters to degeneration to bypass, each side | 0.177 ohm | 0.2 ohm |
+| out_p, out_n | 0.457 ohm | 0.5 ohm |
+| m_p, m_n (both Q devices of a side conducting) | 0.318 ohm | 0.5 ohm |
+| c_p, c_n | 0.353 ohm | 0.5 ohm |
+| ilo_p, ilo_n | 1.087, 1.111 ohm | 2 ohm |
+| qlo_p, qlo_n | 1.266, 1.273 ohm | 2 ohm |
+| tail sink drain runs | 1.128, 1.121 ohm (7.5 mV at 6.69 mA) | |
+
+With one Q device conducting, the m path is 1.09 and 1.12 ohm, over the 0.5 ohm of its budget.
+The script prints that figure too but does not gate on it, and signoff/pending lists it.
+`make rc-check` extracts the core with resistance and runs the conversion bench beside the
+capacitance-only one (see Runs outside CI).
 
 The matched nets of the extracted core (`make netcap`, fF, p net against n net):
 
 | nets | p | n | difference |
 |---|---|---|---|
-| out_p, out_n | 43.51 | 43.55 | -0.03 |
-| m_p, m_n | 85.84 | 85.62 | +0.22 |
-| c_p, c_n | 66.92 | 66.98 | -0.06 |
-| e_p, e_n | 260.28 | 260.14 | +0.14 |
-| d_p, d_n | 243.33 | 244.88 | -1.55 |
-| ilo_p, ilo_n | 29.83 | 29.49 | +0.34 |
-| qlo_p, qlo_n | 18.08 | 17.89 | +0.19 |
-| ifb_p, ifb_n | 34.38 | 34.79 | -0.40 |
-| ilo_p to m_p, ilo_n to m_p | 5.27 | 5.35 | -0.08 |
-| ilo_n to m_n, ilo_p to m_n | 5.27 | 5.35 | -0.08 |
+| out_p, out_n | 85.01 | 85.04 | -0.03 |
+| m_p, m_n | 109.21 | 109.80 | -0.59 |
+| c_p, c_n | 87.37 | 87.38 | -0.01 |
+| e_p, e_n | 567.24 | 573.34 | -6.09 |
+| d_p, d_n | 321.90 | 319.24 | +2.66 |
+| ilo_p, ilo_n | 71.31 | 72.68 | -1.37 |
+| qlo_p, qlo_n | 41.92 | 42.46 | -0.54 |
+| ifb_p, ifb_n | 69.22 | 69.80 | -0.58 |
+| ilo_p to m_p, ilo_n to m_p | 7.78 | 8.59 | -0.81 |
+| ilo_n to m_n, ilo_p to m_n | 8.62 | 7.80 | +0.82 |
+| out_p to ilo_p, out_n to ilo_n | 13.37 | 14.02 | -0.65 |
+| out_p to ilo_n, out_n to ilo_p | 6.97 | 6.29 | +0.69 |
 
-With no mismatch the extracted core gives a 2fLO output of -59.4 dBm at tt with the IF off
-(`make leakage-nominal`), which is the layout's own imbalance. These two are figures, not rows.
+The wide metal that keeps the resistances low costs capacitance: out, m, ilo and qlo carry 85,
+109, 72 and 42 fF against 44, 86, 30 and 18 fF on the first drawn core, and the load and LO base
+coils are tuned for the present values. With no mismatch the extracted core gives a 2fLO output
+of -59.8 dBm at tt with the IF off (`make leakage-nominal`), which is the layout's own
+imbalance. These are figures, not rows.
 
 ## Runs outside CI
 
-These runs were made once on the extracted core (R_tot on the schematic) and are recorded here.
+These runs were made once at commit a258a5f on the extracted core (capacitance only unless
+stated) and are recorded here.
 
 | run | what it shows |
 |---|---|
-| `make crossings` | the table below |
-| `make leakage-64` | 0 of 64 samples over -35 dBm, worst -35.7 dBm (sample 51), median -46.8 dBm, rms 2fLO amplitude 2.82 mV |
-| `make lo-swing` | quad drive 495 mV (I) and 540 mV (Q) at LO 0 dBm, 357 mV and 385 mV at -3 dBm, where the gain falls from 7.61 dB to 5.30 dB |
-| `make stress-lo3` | 1.495 V at LO +3 dBm, slow_cold and 3.6 V, set by the Q follower |
-| `make settle-16ns` | quad-base drift over 12 to 16 ns at slow_cold, -0.33 mV/ns (I) and -0.14 mV/ns (Q); gain 7.94 dB, as at 8 ns |
-| `make lo-ac` | load peak at 60.1, 58.3 and 62.1 GHz at tt, slow_cold and fast_hot, 57 and 64 GHz within 1.05 dB of 60 GHz; no zero crossing of Im(Zs + Zin) at any follower input from 1 to 150 GHz at any corner; vcc impedance peaks at 9.5 to 11.3 ohm near 1.1 GHz behind the 1 nH bond wire |
-| `make rtot` | emitter resistance of one IF side 9.40, 9.23 and 9.58 ohm at tt, slow_cold and fast_hot (schematic, since the extracted core no longer names the IF devices) |
+| `make rc-check` | the core extracted with resistance: 4.830 dB against 5.077 dB with capacitance only at tt (-0.247 dB), 3.259 dB against 3.511 dB at fast_hot (-0.252 dB), within the 0.5 dB that the wiring budgets allow |
+| `make leakage-64` | LO 0 dBm: 0 of 64 samples over -35 dBm and none over -38 dBm, worst -42.40 dBm (sample 42), median -52.69 dBm, rms 2fLO amplitude 1.34 mV against the limit's 7.95 mV |
+| `make leakage-64 PLO_DBM=3` | LO +3 dBm: 0 of 64 samples over -35 dBm, worst -39.01 dBm (sample 42), median -49.73 dBm, rms 2fLO amplitude 2.07 mV |
+| `make lo-swing` | quad drive, gain and Q-quad Vcb from LO -3 to +5 dBm, the table below |
+| `make stress-lo` | peak Vce at 3.6 V, the table below; at LO +5 dBm the Q quad passes 1.5 V at tt and fast_hot, so the target fails |
+| `make crossings` | the crossings table below; every row is met |
+| `make settle-16ns` | quad-base drift over 12 to 16 ns at slow_cold, -0.31 mV/ns (I) and -0.95 mV/ns (Q); gain 5.97 dB, the same as at 8 ns. The Q drift is the starved Q follower's emitter, which rises with the drive |
+| `make lo-ac` | load peak at 59.6, 58.0 and 61.2 GHz at tt, slow_cold and fast_hot, 57 and 64 GHz within 0.83 dB of 60 GHz; no zero crossing of Im(Zs + Zin) at any follower input from 1 to 150 GHz at any corner; vcc impedance peaks at 9.5 to 11.3 ohm near 1.1 GHz behind the 1 nH bond wire |
+| `make rtot` | emitter resistance of one IF side 8.10, 7.68 and 8.51 ohm at tt, slow_cold and fast_hot, on the schematic, since the extracted core no longer names the IF devices; the drawn IF emitter path adds 0.177 ohm a side (layout table), and `make rc-check` measures the whole wiring |
+| `make leakage-nominal`, `make netcap` | the figures under Layout |
+
+The LO range at tt and slow_cold (`make lo-swing`, conversion bench). The drive limit shows in
+the Q quad's swing, which grows 2.1 dB from 0 to +5 dBm at slow_cold against 4.3 dB for the
+I quad. The Q quad's lowest Vcb at +3 dBm and slow_cold (3.0 V) is -0.385 V.
+
+| LO | gain tt | gain slow_cold | I drive tt | Q drive tt | I drive slow_cold | Q drive slow_cold | Vcb Q slow_cold |
+|---|---|---|---|---|---|---|---|
+| -3 dBm | 2.60 dB | 3.51 dB | 350 mV | 359 mV | 311 mV | 386 mV | -0.276 V |
+| 0 dBm | 5.08 dB | 5.97 dB | 490 mV | 478 mV | 436 mV | 488 mV | -0.346 V |
+| +3 dBm | 6.69 dB | 7.51 dB | 677 mV | 591 mV | 602 mV | 571 mV | -0.385 V |
+| +5 dBm | 7.22 dB | 8.01 dB | 825 mV | 652 mV | 712 mV | 622 mV | -0.406 V |
+
+Peak Vce of each npn level at 3.6 V and IF -20 dBm (`make stress-lo`, stress bench):
+
+| LO, corner | I follower | Q follower | I quad | Q quad | IF pair | ladder diodes |
+|---|---|---|---|---|---|---|
+| +3 dBm, tt | 1.242 V | 1.167 V | 1.327 V | 1.460 V | 1.202 V | 0.851 V |
+| +3 dBm, slow_cold | 1.290 V | 1.186 V | 1.346 V | 1.414 V | 1.218 V | 0.905 V |
+| +3 dBm, fast_hot | 1.202 V | 1.134 V | 1.285 V | 1.477 V | 1.179 V | 0.801 V |
+| +5 dBm, tt | 1.309 V | 1.136 V | 1.299 V | 1.512 V | 1.259 V | 0.851 V |
+| +5 dBm, slow_cold | 1.344 V | 1.137 V | 1.326 V | 1.451 V | 1.280 V | 0.905 V |
+| +5 dBm, fast_hot | 1.280 V | 1.149 V | 1.266 V | 1.536 V | 1.230 V | 0.801 V |
 
 The crossings are corners that the locked ones do not reach, defined in benches/design.toml.
-Each runs the conversion and stability benches, and the high-supply one also the stress bench.
-Every row that these benches judge is met at every crossing.
+Each runs the conversion bench (at LO 0 and -3 dBm) and the stability bench, and the
+high-supply one also the stress bench (at LO 0 and +5 dBm). Every row that these benches judge
+is met at every crossing. sink_vds_min_v is read on the e nets, so the sinks themselves keep
+7.5 mV less (the drain runs of the layout table).
 
-| crossing | gain_db | supply_mw | swing_i_mv | swing_q_mv | vce_min_q_v | vcb_min_q_v | ring_mv | vce_peak_v |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold | 7.937 | 89.36 | 446.9 | 590.4 | 0.5747 | -0.3615 | 9.897e-05 | not run |
-| fast_hot_3v0 | 6.22 | 93.42 | 519 | 483.6 | 0.6475 | -0.1925 | 4.563e-05 | not run |
-| fast_wcs_hot_3v0 | 6.881 | 91.6 | 491.2 | 576.8 | 0.6135 | -0.2058 | 9.86e-05 | not run |
-| slow_bcs_cold_3v6 | 7.338 | 114.9 | 485.2 | 494.1 | 0.7959 | -0.1668 | 4.575e-05 | 1.387 (vdd=3.6) |
+| crossing | gain_db | gain_db at -3 dBm | supply_mw | swing_i_mv | swing_q_mv | vce_min_q_v | vcb_min_q_v | sink_vds_min_v | ring_mv | vce_peak_v | vce_peak_v at +5 dBm |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 5.969 | 3.506 | 75.03 | 436.1 | 488.4 | 0.5993 | -0.3458 | 0.3714 | 8.089e-05 | not run | not run |
+| fast_hot_3v0 | 3.465 | 1.143 | 78.23 | 518.5 | 425.2 | 0.7291 | -0.09256 | 0.3449 | 3.755e-05 | not run | not run |
+| fast_wcs_hot_3v0 | 4.309 | 2.331 | 76.81 | 486.3 | 534.4 | 0.6284 | -0.1942 | 0.3351 | 8.109e-05 | not run | not run |
+| slow_bcs_cold_3v6 | 5.062 | 2.794 | 96.28 | 476.8 | 412.3 | 0.8749 | -0.06083 | 0.408 | 3.73e-05 | 1.372 | 1.487 |
 
 ## Cells
 
 | file | contents |
 |---|---|
 | circuits/ostmix.sp | top level, included by every bench |
-| circuits/ostmix_core.sp | IF pair (16 x Nx=1 a side) with rppd degeneration and 45 pF between the split sinks, Q quad (8 x Nx=1 a device), I quad (16 x Nx=1 a device), two 1400 um tail sinks, mirror tree from iref; drawn by layout/ostmix_core.py |
-| circuits/ostmix_lobuf.sp | differential emitter follower, 4 mA a side, base stoppers, emitter feed resistors, 2 pF output coupling, a coil across the quad bases, supply decoupling |
+| circuits/ostmix_core.sp | IF pair (32 x Nx=1 a side) with 2.5 ohm rppd degeneration and 45 pF between the split sinks, Q quad (8 x Nx=1 a device), I quad (16 x Nx=1 a device), two 1400 um tail sinks, mirror tree from iref; drawn by layout/ostmix_core.py |
+| circuits/ostmix_lobuf.sp | differential emitter follower, base stoppers, emitter feed resistors, 2 pF output coupling with its plate estimates, a coil across the quad bases, supply decoupling; its sink (4 mA a side for the I quad, 1.4 mA for the Q quad) limits the drive above about +1 dBm |
 | circuits/ostmix_hybrid.sp | 50 ohm to four outputs at 0, 90, 180 and 270 degrees, one LC section a phase, terminations to the follower bias |
 | circuits/ostmix_ifin.sp | IF coupling and 100 ohm differential termination to the IF bias tap |
 | circuits/ostmix_ladder.sp | resistor-diode ladder from vcc, taps for the three npn levels and the followers, 1.5 kohm (I) and 1 kohm (Q) base feeds |
-| circuits/ostmix_load.sp | 28 pH Q 10 coils from vcc, a series LC trap for the common-mode 2fLO, 1 pF output coupling, supply decoupling |
+| circuits/ostmix_load.sp | 24 pH Q 10 coils from vcc, a series LC trap for the common-mode 2fLO, 1 pF output coupling, supply decoupling, a 160 ohm rppd across the outputs that trades gain for 2fLO margin |
 | circuits/ostmix_coil.sp | lumped coil: L, the series R for its Q at f0, and a winding capacitance that grows with the square root of L |
 
 Every size has its reason beside the device. The npn sizes come from the fT tables under
