@@ -219,24 +219,19 @@ extraction and the conversion bench with the core extracted, and the planted swa
 (tests/faults/layout_swapped_base.patch), which LVS catches. Sign-off keeps the
 capacitance-only extraction. ``make rc-check`` runs the conversion bench with the core
 extracted with resistance at tt and fast_hot and sets each gain beside the capacitance-only
-one. On this core (32 IF devices a side, with the IF stage's load) it gave:
+one. On this core, with the load and the LO base coils retuned to its wiring, it gave (commit
+a258a5f):
 
 ==========  ===========  ==========  ==========
 corner      resistance   c only      difference
 ==========  ===========  ==========  ==========
-tt          3.307 dB     3.419 dB    -0.112 dB
-fast_hot    2.016 dB     2.174 dB    -0.158 dB
+tt          4.830 dB     5.077 dB    -0.247 dB
+fast_hot    3.259 dB     3.511 dB    -0.252 dB
 ==========  ===========  ==========  ==========
 
-The same capacitance-only runs give 1.534 dB at tt and 0.243 dB at fast_hot at LO -3 dBm, and
-a Q-quad drive of 364 mV at tt and LO 0 dBm (``swing_q_mv``).
-Note that the load coils and the LO base coils were tuned for the wiring of the earlier
-drawing, so these gains are not yet those of a retuned mixer (the load peaks at 62.2 GHz at tt
-in the lo_ac bench).
-
 The conversion bench also prints the tail sinks' lowest drain voltage, read on e_p and e_n
-(sink_vds_min_v). With the drain-run drop of 7.5 mV taken off, the sinks keep these Vds
-(capacitance-only extraction, the resistive one in brackets): 0.360 V (0.359 V) at tt and
-0.366 V (0.365 V) at fast_hot. The fast_hot_3v0 crossing of benches/design.toml, the lowest
-corner, was not run on this core. With no mismatch the capacitance-only extraction gives a
-2fLO output of -62.7 dBm at tt (``make leakage-nominal``); it was not run with resistance.
+(sink_vds_min_v), so the sinks themselves keep 7.5 mV less (the drain runs above). On the
+capacitance-only extraction the e nets keep 0.367 V at tt and 0.335 V at the lowest crossing,
+fast transistors with slow passives, hot and 3.0 V (``make crossings``), so the sinks keep about
+0.328 V there. With no mismatch the capacitance-only extraction gives a 2fLO output of
+-59.8 dBm at tt (``make leakage-nominal``); it was not run with resistance.

@@ -713,9 +713,8 @@ BAND_WIDTH = {band: x1 - x0 for band, (x0, x1) in (("e", EMITTER_BAND), ("c", CO
 BAND_SHEET = {"e": [M2], "c": [M2], "b": [M3]}
 
 
-def column(network, tag, ys, which, device_ohm, end_y, wide_from=None, wide=None):
-    """The devices of one column on their strap, and the strap on to end_y, at the given
-    width past wide_from. Returns the device nodes and the end node."""
+def strapped(network, tag, ys, which, device_ohm):
+    """The devices of one column, each on its own node of the column's strap."""
     width, sheets = BAND_WIDTH[which], BAND_SHEET[which]
     devices = []
     for r, y in enumerate(ys):
@@ -723,6 +722,14 @@ def column(network, tag, ys, which, device_ohm, end_y, wide_from=None, wide=None
         devices.append((tag, "device", r))
         if r:
             network.add((tag, r - 1), (tag, r), strip(PITCH_Y, width, sheets))
+    return devices
+
+
+def column(network, tag, ys, which, device_ohm, end_y, wide_from=None, wide=None):
+    """The devices of one column on their strap, and the strap on to end_y, at the given
+    width past wide_from. Returns the device nodes and the end node."""
+    width, sheets = BAND_WIDTH[which], BAND_SHEET[which]
+    devices = strapped(network, tag, ys, which, device_ohm)
     near = 0 if end_y > ys[0] else len(ys) - 1
     start = ys[near]
     if wide_from is not None:
@@ -758,13 +765,7 @@ def port(network, net, points):
 
 def tapped_column(network, tag, ys, which, device_ohm, tap_y):
     """The devices of one column on their strap, with the strap's node nearest tap_y."""
-    width, sheets = BAND_WIDTH[which], BAND_SHEET[which]
-    devices = []
-    for r, y in enumerate(ys):
-        network.add((tag, "device", r), (tag, r), device_ohm)
-        devices.append((tag, "device", r))
-        if r:
-            network.add((tag, r - 1), (tag, r), strip(PITCH_Y, width, sheets))
+    devices = strapped(network, tag, ys, which, device_ohm)
     nearest = min(range(len(ys)), key=lambda r: abs(ys[r] - tap_y))
     return devices, (tag, nearest)
 
