@@ -180,14 +180,16 @@ from DR22 on. A run that has not been made yet says so.
      - minor
      - Follower bias raised by 105 mV to 0.08 V under vcc. The follower Vcb then reaches
        -0.24 V at slow_cold and 3.0 V with LO 0 dBm.
-     - vce_peak row; ``make stress-lo3`` (stress bench at slow_cold, 3.6 V, LO +3 dBm)
+     - vce_peak row; ``make stress-lo`` (stress bench at 3.6 V, LO +3 and +5 dBm)
      - Met. At LO +3 dBm the peak is 1.487 V, set by the Q quad (xqq2), and the Q follower
        reaches 1.482 V. At LO 0 dBm and 3.6 V the vce_peak row gives 1.432 V at tt,
        1.410 V at slow_cold and 1.438 V at fast_hot, each set by the Q quad. ``make lo-swing``
        gives 470 mV on the I quad and 525 mV on the Q quad at tt (346 mV and 375 mV at
        -3 dBm), and the conversion bench 422 mV and 572 mV at slow_cold. At slow_cold and 3.6 V
        with LO 0 dBm the followers peak at 1.348 V, against 1.460 V before. With the core
-       extracted, ``make stress-lo3`` gives 1.495 V, set by the Q follower (xbufq.xqf_n1).
+       extracted, the stress at +3 dBm and slow_cold gave 1.495 V, set by the Q follower
+       (xbufq.xqf_n1). With the drive limit of DR26 ``make stress-lo`` gives 1.414 V there, set
+       by the Q quad, and 1.460 V and 1.477 V at tt and fast_hot.
    * - DR16
      - The LO onset lifts the I follower emitters by 17 mV, and the 2 pF couplings pass it to
        the quad bases, which relax through the 2 kohm feeds and twice the tap's 0.9 kohm

@@ -34,12 +34,25 @@ specified, so there is no logic bench or digital flow.
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit CIREV, which ran the
+the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit 78f4191, which ran the
 core's extracted netlist in every bench. signoff's own table calls them "met on the schematic"
 because the other five cells have no layout. The gain is transducer gain into the PA-driver
 model, at IF -30 dBm and LO 0 dBm.
 
-CIRESULTS
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| conversion gain, 60 GHz USB | at least 0 dB | 5.08 dB | 5.97 dB | 3.51 dB |
+| supply power | at most 120 mW at tt | 86.4 mW | | |
+| gain change, IF -30 to -20 dBm | at most 1 dB | 0.24 dB | 0.33 dB | 0.20 dB |
+| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.387 V | 1.346 V | 1.398 V |
+| 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -51.6 dBm | | |
+| LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 5.9e-5 mV | 8.1e-5 mV | 3.7e-5 mV |
+| output P1dB (stretch) | at least -14 dBm | -11.4 dBm | -11.4 dBm | -11.8 dBm |
+| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.82 dB | 1.30 dB | 0.45 dB |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.25 dB | | |
+| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.85 dBm, not met | +2.48 dBm, not met | +3.16 dBm, not met |
+| conversion gain at LO -3 dBm (project row) | at least 0 dB | 2.60 dB | 3.51 dB | 1.14 dB |
+| peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.451 V | |
 
 The last two rows are the project's own (signoff/ostmix.toml), not the specification's. The
 2fLO row holds 8 fixed-seed samples in CI. Those 8 draws say little on their own, so the row's
@@ -48,7 +61,7 @@ LO 0 dBm and -39.01 dBm at LO +3 dBm.
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
-COREGAINS at tt, slow_cold and fast_hot. CIVERDICT The stretch row lo_power_1db is not met
+5.08 dB, 5.97 dB and 3.51 dB at tt, slow_cold and fast_hot. That configuration ends in SIGNOFF PASS, and so does the whole mixer's. The stretch row lo_power_1db is not met
 at any corner and gates nothing, and signoff/pending lists it with its cause, with the other
 open items. doc/datasheet.rst gives every row at every corner with its source.
 
@@ -236,28 +249,24 @@ the measurement code, then the whole sign-off of both configurations):
 
     make check
 
-`make` alone lists the other targets. Three planted faults guard the design: a slipped decimal
-in the follower bias resistor (tests/faults/ladder_follower_bias.patch), which the stress row
-catches, the I buffer's tank coil entered as 40p instead of 400p
-(tests/faults/lobuf_tank_value.patch), which moves the model's figures and which
-model_agreement catches, and an I-quad device drawn with its base on the wrong LO phase
-(tests/faults/layout_swapped_base.patch), which LVS catches. ostmix has no logic, so there is
-no logic fault.
+`make` alone lists the other targets. Every target that simulates draws the core's GDS
+first. Three planted faults guard the design: a slipped decimal in the follower bias resistor
+(tests/faults/ladder_follower_bias.patch), which the stress row catches, the I buffer's tank
+coil entered as 30p instead of 300p (tests/faults/lobuf_tank_value.patch), which moves the
+model's figures and which model_agreement catches, and an I-quad device drawn with its base on
+the wrong LO phase (tests/faults/layout_swapped_base.patch), which LVS catches. ostmix has no
+logic, so there is no logic fault.
 
 One whole-circuit transient with the core extracted (the conversion deck, 8 ns with a 0.5 ps
-largest step) took 99 s of wall time on one thread of the AMD EPYC host used here, extraction
-and post script included. That is over the plan's budget of 90 s. The schematic core ran in
-about 40 s, and the extracted core's devices and capacitors make up the difference.
+largest step) takes about 63 s of wall time on one thread of the AMD EPYC host used here,
+extraction and post script included (eight such runs at once on 8 cores took 63 s), within the
+plan's budget of 90 s.
 
-The last clean-clone CI run (.ci/run with an empty HOME, commit d367b1c) passed with SIGNOFF
-PASS on both configurations, but took 1986 s of wall time on 8 cores, over the aim of 1800 s:
-1772 s for the spec checks and 192 s for the planted faults. The run of commit a7d78f5, with the
-same benches and the model bench's block runs already four at a time, took 1719 s, and the
-core's own configuration, whose benches did not change between the two, took 319 s then and
-450 s now. So the machine ran about a third slower in the last run, and the aim is met only on
-a quiet machine. The P1dB bench, five transients in a row at each corner, is still the largest
-part. The run of commit e3d9c0b, with the model bench's block runs one after another, took
-1858 s.
+The last clean-clone CI run (.ci/run with an empty HOME, commit 78f4191) passed with SIGNOFF
+PASS on both configurations in 978 s of wall time on 8 cores, against the aim of 1800 s. The
+whole mixer's spec checks took 824 s and its planted faults 143 s, with the core's own
+configuration beside them. The run before the redesign (commit d367b1c) took 1986 s on a
+busier machine, so the two times say little about each other.
 
 ## Tools
 
