@@ -2,4 +2,4 @@
 .include ../circuits/ostmix.sp
 .include sources.sp
 
-xdut vcc 0 if_p if_n lo rf_p rf_n iref ostmix
+xdut vcc 0 if_p if_n lo rf_p rf_n iref en ostmix

@@ -14,6 +14,13 @@
 * supply and reference
 .include supply.sp
 
+* enable, a CMOS level on the same supply through 100 ohm with a 1 ns edge
+* It stays high unless a bench lowers en_start (before t_enable) or en_end (after it). The
+* default edge lies beyond every run, so that it sets no breakpoint.
+.param en_start=1 en_end=1 t_enable=1
+ven ens 0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+1n} {en_end*vdd})
+ren ens en 100
+
 * IF, 100 ohm differential
 vifp ifs_p ifs2_p dc 0 sin(0 {aif} {fif})
 vifn ifs_n ifs2_n dc 0 sin(0 {-aif} {fif})

@@ -1,8 +1,8 @@
 * ostmix: 60 GHz subharmonic up-conversion mixer, top level
-.subckt ostmix vcc gnd if_p if_n lo rf_p rf_n iref
+.subckt ostmix vcc gnd if_p if_n lo rf_p rf_n iref en
 
 * bias
-xlad vcc gnd ilad fol ilo_p ilo_n qlo_p qlo_n bif ostmix_ladder
+xlad vcc gnd ilad fol ilo_p ilo_n qlo_p qlo_n bif lad_gnd ostmix_ladder
 
 * IF input
 xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
@@ -20,4 +20,9 @@ xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=400p wsink=280u
 * stacked-LO core and tuned load
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd ostmix_core
 xload vcc gnd out_p out_n rf_p rf_n ostmix_load
+
+* power-down switches
+* The kit draws each instance's mismatch in netlist order, so this cell stays the last instance
+* and every draw above it keeps its value.
+xen vcc gnd en nbias lad_gnd ostmix_enable
 .ends ostmix

@@ -1,9 +1,12 @@
 * ostmix_ladder: supply-tracking bias taps for the three npn levels and the follower bias
-.subckt ostmix_ladder vcc gnd ilad fol bi_p bi_n bq_p bq_n bif
+.subckt ostmix_ladder vcc gnd ilad fol bi_p bi_n bq_p bq_n bif gnd_sw
 
 * Every tap mixes vcc with the two-diode node s through rppd, so its slope is a resistor ratio
 * (2/3, 1/3, 0). The diode in the I branch lifts that tap by a third of a Vbe to put the I-quad
 * bases near vcc.
+* Every return to ground (the diode stack, xrq3 and xrc) goes through gnd_sw, which the enable
+* cell opens in standby. The taps then rise to vcc and no npn of the mixer is left with a
+* large Vce, where opening the ladder at vcc would leave the I quad and the followers at vcc.
 
 * two-diode node, 4 x Nx=1 a level near 1 mA to keep re out of its slope
 xrtop vcc s gnd rppd w=1u l=10.6u
@@ -11,10 +14,10 @@ xdstk1_1 s s smid gnd npn13G2 Nx=1
 xdstk1_2 s s smid gnd npn13G2 Nx=1
 xdstk1_3 s s smid gnd npn13G2 Nx=1
 xdstk1_4 s s smid gnd npn13G2 Nx=1
-xdstk2_1 smid smid gnd gnd npn13G2 Nx=1
-xdstk2_2 smid smid gnd gnd npn13G2 Nx=1
-xdstk2_3 smid smid gnd gnd npn13G2 Nx=1
-xdstk2_4 smid smid gnd gnd npn13G2 Nx=1
+xdstk2_1 smid smid gnd_sw gnd npn13G2 Nx=1
+xdstk2_2 smid smid gnd_sw gnd npn13G2 Nx=1
+xdstk2_3 smid smid gnd_sw gnd npn13G2 Nx=1
+xdstk2_4 smid smid gnd_sw gnd npn13G2 Nx=1
 
 * I tap, 0.42 mA at 3.3 V, so that its 0.45 kohm source lets the coupled bases settle
 xri1 vcc ti gnd rppd w=2u l=4.95u
@@ -27,11 +30,11 @@ xri2 xi s gnd rppd w=2u l=9.67u
 * that margin, which it has to spare.
 xrq1 vcc tq gnd rppd w=2u l=15.15u
 xrq2 tq s gnd rppd w=2u l=8.15u
-xrq3 tq gnd gnd rppd w=2u l=60.25u
+xrq3 tq gnd_sw gnd rppd w=2u l=60.25u
 
 * IF tap, 0.7 of s (tail sink Vds near 0.35 V)
 xrb s bif gnd rppd w=1u l=9.79u
-xrc bif gnd gnd rppd w=1u l=28.36u
+xrc bif gnd_sw gnd rppd w=1u l=28.36u
 
 * follower bias, 0.08 V under vcc from the mirrored ilad current
 * A cold follower carries 0.95 V of Vbe and 0.46 V of emitter swing at LO +3 dBm, so every

@@ -32,7 +32,7 @@ class BlockError(Exception):
 
 
 def top_instances(path=TOP):
-    """The instance lines of the ostmix subcircuit, with its gnd port tied to node 0."""
+    """The instance lines of the ostmix subcircuit, gnd tied to node 0 and en to the supply."""
     lines, inside = [], False
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -43,7 +43,8 @@ def top_instances(path=TOP):
         elif words[0].lower() == ".ends" and inside:
             return lines
         elif inside and words[0].lower().startswith("x"):
-            lines.append(" ".join("0" if word == "gnd" else word for word in words))
+            ties = {"gnd": "0", "en": "vsup"}
+            lines.append(" ".join(ties.get(word, word) for word in words))
     raise BlockError(f"{path}: no complete subcircuit ostmix")
 
 
@@ -79,7 +80,7 @@ def deck_ac(header, netlist):
     lo_start, lo_stop, lo_points = LO_SPAN
     rf_start, rf_stop, rf_points = RF_SPAN
     return f"""{head("ostmix model block: LO path, load and IF input, AC at rest", header, netlist)}
-{instances(["xlad", "xifin", "xhyb", "xbufi", "xbufq", "xcore", "xload"])}
+{instances(["xlad", "xifin", "xhyb", "xbufi", "xbufq", "xcore", "xload", "xen"])}
 vifp ifs_p 0 dc 0 ac 0
 vifn ifs_n 0 dc 0 ac 0
 rifp ifs_p if_p 50
@@ -158,7 +159,7 @@ def core_top(drive_i, drive_q, if_source):
     renames = {("xcore", "out_p"): "col_p", ("xcore", "out_n"): "col_n",
                ("xcore", "ilo_p"): "di_p", ("xcore", "ilo_n"): "di_n",
                ("xcore", "qlo_p"): "dq_p", ("xcore", "qlo_n"): "dq_n"}
-    return f"""{instances(["xlad", "xifin", "xcore"], renames)}
+    return f"""{instances(["xlad", "xifin", "xcore", "xen"], renames)}
 vifp ifs_p 0 {if_source[0]}
 vifn ifs_n 0 {if_source[1]}
 rifp ifs_p if_p 50

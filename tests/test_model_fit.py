@@ -188,3 +188,11 @@ def test_top_instances_tie_gnd_to_ground():
     lines = model_blocks.top_instances()
     assert any(line.startswith("xcore ") for line in lines)
     assert all(" gnd" not in f" {line} " for line in lines)
+
+
+def test_top_instances_hold_enable_high():
+    lines = model_blocks.top_instances()
+    enable = [line for line in lines if line.startswith("xen ")]
+    assert len(enable) == 1
+    assert enable[0].split()[3] == "vsup"
+    assert all(" en " not in f" {line} " for line in lines)
