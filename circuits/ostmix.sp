@@ -24,5 +24,5 @@ xload vcc gnd out_p out_n rf_p rf_n ostmix_load
 * power-down switches
 * The kit draws each instance's mismatch in netlist order, so this cell stays the last instance
 * and every draw above it keeps its value.
-xen vcc gnd en nbias lad_gnd ostmix_enable
+xen vcc gnd en nbias lad_gnd bif ostmix_enable
 .ends ostmix

@@ -378,7 +378,7 @@ def peak(arguments):
 
     device, value = worst_of({name: entry[0] for name, entry in peaks.items()}, "max")
     ranking = sorted(peaks.items(), key=lambda item: item[1][0], reverse=True)
-    print(f"vce_peak_v = {value:.4f}")
+    print(f"{arguments.figure} = {value:.4f}")
     print(f"peak device: {device} at {peaks[device][1] * 1e9:.3f} ns")
     print(f"worst {min(WORST_COUNT, len(ranking))} of {len(ranking)} devices:")
     for name, (vce, time) in ranking[:WORST_COUNT]:
@@ -386,6 +386,12 @@ def peak(arguments):
 
 
 # command line
+
+def figure_name(text):
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"not a figure name: {text!r}")
+    return text
+
 
 def parser():
     commands = argparse.ArgumentParser(prog="python3 -m ostmix.stress")
@@ -399,6 +405,8 @@ def parser():
     reading = subcommands.add_parser("peak", help="peak collector-emitter voltage from stress.raw")
     reading.add_argument("--probes", default="benches/stress_probes.inc")
     reading.add_argument("--from", dest="start", type=float, default=0.0)
+    reading.add_argument("--figure", type=figure_name, default="vce_peak_v",
+                         help="name under which the peak is printed")
     reading.add_argument("directory", nargs="?")
     return commands
 

@@ -104,6 +104,19 @@ def test_peak_before_start_counts_from_zero(capsys, simulated):
     assert device == "peak device: xdut.xcell.xq3 at 0.500 ns"
 
 
+def test_peak_under_another_name(capsys, simulated):
+    status, output, error = run(capsys, ["peak", "--probes", PEAK / "probes_first.inc", "--from",
+                                         "1e-9", "--figure", "vce_standby_v", simulated])
+    assert status == 0, error
+    assert output.splitlines()[0] == "vce_standby_v = 1.3000"
+
+
+def test_peak_under_a_garbled_name_fails(simulated):
+    with pytest.raises(SystemExit):
+        main(["peak", "--probes", str(PEAK / "probes_first.inc"), "--figure", "vce peak",
+              str(simulated)])
+
+
 # missing and garbled input
 
 def test_missing_raw_file_fails(capsys, tmp_path):
