@@ -1,5 +1,6 @@
 * ostmix wake-up: en rises from standby with the LO off, then a conversion from the woken state
 .include harness.sp
+.include stress_probes.inc
 .option method=gear reltol=1e-4
 .param en_end=1 t_enable=20n loon=0 ifon=0
 .csparam t_enable={t_enable} lo_frequency={flo}
@@ -44,6 +45,7 @@ let e_n = v(xdut.xcore.e_n)
 alterparam en_start=0
 reset
 tran 1n 1.52u 0 2n
+write stress.raw
 let dev = abs((v(xdut.ilo_p) + v(xdut.ilo_n))/2 - op1.cm_i)
 let dev = upper(dev, abs((v(xdut.qlo_p) + v(xdut.qlo_n))/2 - op1.cm_q))
 let dev = upper(dev, abs(v(xdut.ifb_p) - op1.ifb_p))

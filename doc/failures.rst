@@ -420,3 +420,16 @@ alone, so a run at LO -3 dBm overwrote the 0 dBm figures of the same corner with
 now keeps each run's settings apart, and a column can name one (``conversion.gain_db@plo_dbm=-3``).
 The rc-check's reader had the same fault and reads only the run at the operating point.
 
+
+IF pair over 1.5 V on entering standby
+--------------------------------------
+
+The first power-down cell held only the mirror pull-down and the ladder's ground switch. When en
+fell, the Q tap reached vcc within a few nanoseconds, but the IF tap could only follow through its
+1.93 kohm source into the 40 pF of IF coupling. The IF-pair collectors rose with the Q-quad
+emitters while the IF emitters waited for their bases, and the IF pair reached 1.58, 1.65 and
+1.70 V of Vce at slow_cold, tt and fast_hot, 3.6 V, about 5 ns after the edge (standby bench,
+extracted core). The settled standby state was never the problem: every npn stays at 0.65 V or
+less there. A 100u/0.45u sg13_hv_pmos from vcc to the IF tap, gated by en, now lifts the tap with
+the Q tap. The largest Vce from en falling on is then 1.23, 1.22 and 1.21 V at those corners, set
+by the I quad in the first nanosecond, while the mixer is still biased.
