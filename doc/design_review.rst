@@ -385,9 +385,17 @@ from DR22 on. A run that has not been made yet says so.
      - Power-down by opening the ladder at its vcc end would leave the I quad and the
        followers at 3.6 V of Vce in standby.
      - serious
-     - Not done yet. The ladder is to be opened at its ground end.
-     - not run yet (the power-down bench is planned)
-     - Open, listed in signoff/pending.
+     - The ladder is opened at its ground end by a 1000 um sg13_hv_nmos, and a pull-down on
+       nbias stops every sink. A 100 um sg13_hv_pmos lifts the IF bias tap with the other taps
+       when en falls, since the slow IF tap alone took the IF pair to 1.70 V on the way into
+       standby (Design failures, "IF pair over 1.5 V on entering standby").
+     - standby_current and standby_vce rows (standby bench, each corner, and 3.6 V for the
+       Vce); the planted fault of the ladder switched at its vcc end
+     - Met on the extracted core at commit 649a015 (``signoff sim signoff/ostmix.toml standby
+       --corner tt,slow_cold,fast_hot -j 2``). Standby current into vcc 0.018 to 0.052 uA.
+       Peak Vce from en falling on 1.232 V at 3.6 V (slow_cold, the I quad in the first
+       nanosecond), and at most 0.649 V once settled (I followers, slow_cold). With the ladder
+       switched at its vcc end the followers reach 2.19 V at fast_hot.
    * - DR31
      - The tail-sink Vds floor is lowest at fast transistors, hot and 3.0 V (0.329 V on the
        schematic), and the first drawn core's DC routes dropped 40 to 52 mV more.
@@ -402,10 +410,18 @@ from DR22 on. A run that has not been made yet says so.
      - A wake-up from power-down is set by the IF bias tap (about 78 ns, 0.37 us to 10 mV),
        and a wake-up transient at the 0.5 ps step would take about 100 minutes.
      - minor
-     - Not done yet. The tap is to be precharged or buffered, and the wake-up bench run at a
-       coarse step with its CPU time budgeted first.
-     - not run yet (the power-down bench is planned)
-     - Open, listed in signoff/pending.
+     - The wake-up bench follows the bias with the LO off at a 2 ns step, then runs one 8 ns
+       conversion at 0.5 ps from the woken state. It was budgeted at under two minutes of CPU a
+       corner and takes 77 to 92 s. The IF tap is neither precharged nor buffered, because it
+       leaves the wake-up at half its limit, and a precharge to its working level would draw a
+       divider's current in standby.
+     - wake_up, wake_vce and wake_conversion_gain rows (wake-up bench, each corner, and 3.6 V
+       for the Vce)
+     - Met on the extracted core at commit 649a015 (``signoff sim signoff/ostmix.toml wakeup
+       --corner tt,slow_cold,fast_hot -j 2``). Wake-up 0.434, 0.502 and 0.367 us at tt,
+       slow_cold and fast_hot (0.525 us at slow_cold and 3.6 V), set by the IF tap. Gain from
+       the woken state 5.09, 5.96 and 3.52 dB. Peak Vce while waking 1.397 V (Q quad, tt,
+       3.6 V).
    * - DR33
      - A band fit checked only at the points it was fitted on is circular.
      - minor
