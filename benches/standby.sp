@@ -2,8 +2,11 @@
 .include harness.sp
 .include stress_probes.inc
 .option method=gear reltol=1e-4
+
+* The LO stays at rest. An LO running in standby lifts the floating follower emitters on its
+* peaks, which lowers every Vce (0.354 V against 0.405 V at fast_hot and 3.6 V), and at rest the
+* standby state can settle at a coarse step.
 .param en_start=1 en_end=0 t_enable=10n loon=0 ifon=0
-.csparam t_enable={t_enable}
 .save i(lbond) v(en) v(xdut.nbias) v(xdut.bif) v(xdut.fol) v(xdut.xen.en_b)
 
 .control
