@@ -14,7 +14,7 @@ rlo los lo 50
 * the top level, with a series source cut in front of each follower input
 * The stopper is in series with the base, so the loop sum is the same as at the base itself.
 * These lines copy the top level of circuits/ostmix.sp; change both together.
-xlad vcc 0 ilad fol ilo_p ilo_n qlo_p qlo_n bif ostmix_ladder
+xlad vcc 0 ilad fol ilo_p ilo_n qlo_p qlo_n bif lad_gnd ostmix_ladder
 xifin if_p if_n ifb_p ifb_n bif 0 ostmix_ifin
 xhyb lo ib_p ib_n qb_p qb_n fol 0 ostmix_hybrid
 vcut_i_p ib_p fi_p dc 0 ac 0
@@ -25,6 +25,8 @@ xbufi vcc 0 fi_p fi_n ilo_p ilo_n nbias ostmix_lobuf ltank=300p wsink=800u
 xbufq vcc 0 fq_p fq_n qlo_p qlo_n nbias ostmix_lobuf ltank=400p wsink=280u
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc 0 ostmix_core
 xload vcc 0 out_p out_n rf_p rf_n ostmix_load
+xen vcc 0 en nbias lad_gnd bif ostmix_enable
+ren vsup en 100
 xpa rf_p rf_n 0 pa_driver
 
 * differential current at the collectors, for the load's band

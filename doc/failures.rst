@@ -419,6 +419,9 @@ both must change together. The crossings table read each bench's figures by benc
 alone, so a run at LO -3 dBm overwrote the 0 dBm figures of the same corner without an error. It
 now keeps each run's settings apart, and a column can name one (``conversion.gain_db@plo_dbm=-3``).
 The rc-check's reader had the same fault and reads only the run at the operating point.
+When the enable cell came in, the LO AC bench's copy of the top level was missed once more, and
+the ladder's new return port left its ladder one node short until the copy was brought up with
+the return and the enable cell.
 
 
 IF pair over 1.5 V on entering standby
