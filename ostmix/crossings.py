@@ -5,6 +5,7 @@ import re
 import sys
 
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (\w+=\S+(?:, \w+=\S+)*)$")
+FAILED_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.+)$")
 LOOKS_LIKE_RUN = re.compile(r"^\w+ \w+[ :].*=")
 
 
@@ -19,8 +20,13 @@ def number(text, where):
         raise TableError(f"{where}: {text!r} is not a number")
 
 
-def read_log(lines):
-    """Return the figures of each (bench, corner) under each condition, and signoff's row lines."""
+def read_log(lines, failed=None):
+    """Return the figures of each (bench, corner) under each condition, and signoff's row lines.
+
+    A figure that signoff printed as none is kept as None. Where a dict is given as failed, the
+    runs that signoff reports as failed go into it by (bench, corner, condition), with their
+    message, and stand in the figures with no values; otherwise such a line is an error.
+    """
     figures = {}
     rows = []
     for count, line in enumerate(lines, 1):
@@ -29,14 +35,20 @@ def read_log(lines):
             rows.append(line)
             continue
         match = RUN_LINE.match(line)
+        broken = FAILED_LINE.match(line) if failed is not None and not match else None
         if match:
             bench, corner, condition, pairs = match.groups()
             values = {}
             for pair in pairs.split(", "):
                 name, text = pair.split("=", 1)
-                values[name] = number(text, f"line {count}")
+                values[name] = None if text == "none" else number(text, f"line {count}")
             runs = figures.setdefault((bench, corner), {})
             runs.setdefault(tuple(condition.split()), {}).update(values)
+        elif broken:
+            bench, corner, condition, message = broken.groups()
+            condition = tuple(condition.split())
+            failed[(bench, corner, condition)] = message
+            figures.setdefault((bench, corner), {}).setdefault(condition, {})
         elif LOOKS_LIKE_RUN.match(line):
             raise TableError(f"line {count}: cannot read {line.strip()!r}")
     if not figures:
@@ -93,6 +105,8 @@ def table(figures, columns):
             if name not in values:
                 raise TableError(f"{bench} at {corner} printed no {name}")
             value = values[name]
+            if value is None:
+                raise TableError(f"{bench} at {corner} printed {name}=none")
             cells.append(f"{value:.4g} ({' '.join(condition)})" if condition else f"{value:.4g}")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ostmix.crossings import main
+from ostmix.crossings import TableError, main, read_log
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 COLUMNS = "conversion.gain_db,stability.ring_mv,stress.vce_peak_v"
@@ -68,3 +68,23 @@ def test_two_runs_that_both_match_fail(capsys, tmp_path):
     status, output, error = run(capsys, [log, "--columns", "conversion.gain_db"])
     assert status != 0
     assert "both match" in error
+
+
+def test_figure_printed_as_none_fails(capsys, tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("conversion tt: gain_db=none, supply_mw=86.4\n")
+    status, output, error = run(capsys, [log, "--columns", "conversion.gain_db"])
+    assert status != 0
+    assert "printed gain_db=none" in error
+
+
+def test_failed_run_is_kept_apart_only_when_asked():
+    lines = ["conversion tt plo_dbm=3.0: gain_db=6.69, swing_q_mv=591.3",
+             "conversion tt plo_dbm=-3.0: ngspice stopped: timestep too small; see run.log"]
+    failed = {}
+    figures, _ = read_log(lines, failed)
+    assert failed == {("conversion", "tt", ("plo_dbm=-3.0",)): "ngspice stopped: timestep too small; see run.log"}
+    assert figures[("conversion", "tt")] == {("plo_dbm=3.0",): {"gain_db": 6.69, "swing_q_mv": 591.3},
+                                             ("plo_dbm=-3.0",): {}}
+    with pytest.raises(TableError, match="line 2: cannot read"):
+        read_log(lines)
