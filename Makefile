@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo settle-16ns crossings rtot rc-check clean
+.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo lo-range settle-16ns crossings rtot rc-check clean
 
 help:
 	@echo "make build             remake and compare the fT tables and stress probes, draw the core, compile the model"
@@ -21,6 +21,7 @@ help:
 	@echo "make leakage-nominal   2fLO output of the extracted core with no mismatch"
 	@echo "make netcap            capacitance of the matched nets of the extracted core"
 	@echo "make stress-lo         stress at LO +3 and +5 dBm, 3.6 V, three corners"
+	@echo "make lo-range          gain, compression, stress and 2fLO at LO -3, 0 and +3 dBm, three corners, into doc/lo_range.csv"
 	@echo "make settle-16ns       one 16 ns conversion run for the bias drift"
 	@echo "make layout-png        remake the layout picture in doc/"
 	@echo "make datasheet         model sweeps, plots and results table of the last signoff run, into doc/"
@@ -123,6 +124,29 @@ netcap: layout
 # stress of every npn at LO +3 and +5 dBm and 3.6 V at the three corners, outside CI (design review DR15, DR26, DR28)
 stress-lo: layout
 	signoff sim signoff/ostmix.toml stress --corner tt,slow_cold,fast_hot --at vdd=3.6 --at plo_dbm=3,5 -j 4 --out build/signoff/stress-lo
+
+# conversion, compression, stress at 3.6 V and 2fLO with no mismatch at LO -3, 0 and +3 dBm at the
+# three corners, outside CI (design review DR26, DR28, DR29), written to doc/lo_range.csv for the
+# datasheet's LO plot; a failed run, a missing figure or a missed limit fails the target once the
+# table is printed, and the CSV is written unless a figure is missing
+LO_RANGE_CORNERS := tt,slow_cold,fast_hot
+LO_RANGE_LEVELS := -3,0,3
+LO_RANGE_COLUMNS := conversion.gain_db:conversion_gain,compression_lo.gain_delta_db:compression,stress.vce_peak_v@vdd=3.6:vce_peak,leakage.p2lo_dbm:lo_leakage,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vcb_min_q_v
+lo-range: layout
+	mkdir -p build
+	commit=$$(git describe --always --dirty --abbrev=7); \
+	status=0; \
+	signoff sim benches/design.toml conversion compression_lo leakage --corner $(LO_RANGE_CORNERS) --samples 0 \
+	  --at plo_dbm=$(LO_RANGE_LEVELS) -j 3 --out build/signoff/lo-range > build/lo_range.log \
+	  || { status=1; echo "lo-range: signoff sim failed, see build/lo_range.log" >&2; }; \
+	signoff sim signoff/ostmix.toml stress --corner $(LO_RANGE_CORNERS) --at vdd=3.6 --at plo_dbm=$(LO_RANGE_LEVELS) \
+	  -j 3 --out build/signoff/lo-range.stress > build/lo_range_stress.log \
+	  || { status=1; echo "lo-range: signoff sim failed, see build/lo_range_stress.log" >&2; }; \
+	$(PYTHON) -m ostmix.lo_range build/lo_range.log build/lo_range_stress.log --columns $(LO_RANGE_COLUMNS) \
+	  --limits signoff/ostmix.limits.toml --corners $(LO_RANGE_CORNERS) --at plo_dbm=$(LO_RANGE_LEVELS) \
+	  --csv doc/lo_range.csv --generated "make lo-range at commit $$commit, whole mixer with the core extracted" \
+	  || status=1; \
+	exit $$status
 
 # one 16 ns conversion run at slow_cold for the bias drift of the quad bases, outside CI (design review DR16)
 settle-16ns: layout
