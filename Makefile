@@ -72,6 +72,7 @@ check: build unit signoff
 
 # The datasheet's generated parts, from the last signoff run of both configurations: the model
 # sweeps at each corner from that run's fitted parameters, then the plots and the results table.
+# The LO plot also carries the transistor points of the committed doc/lo_range.csv (make lo-range).
 DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_VALUES := build/signoff/ostmix/spec/values.csv build/signoff/ostmix_core/spec/values.csv
 DATASHEET_PARAMS := $(foreach corner,$(DATASHEET_CORNERS),build/signoff/ostmix/spec/model/$(corner)/model_params.json)
@@ -79,6 +80,7 @@ datasheet: model
 	@for file in $(DATASHEET_VALUES) $(DATASHEET_PARAMS); do \
 	  test -f $$file || { echo "datasheet: $$file is missing, run make signoff first" >&2; exit 1; }; \
 	done
+	@test -f doc/lo_range.csv || { echo "datasheet: doc/lo_range.csv is missing, run make lo-range first" >&2; exit 1; }
 	for corner in $(DATASHEET_CORNERS); do \
 	  $(PYTHON) -m ostmix.model_sim sweeps --params build/signoff/ostmix/spec/model/$$corner/model_params.json \
 	    --osdi build/model/ostmix.osdi --out build/datasheet/$$corner || exit 1; \
@@ -87,7 +89,7 @@ datasheet: model
 	written=$$(date -u -r build/signoff/ostmix/spec/values.csv +%Y-%m-%d) && \
 	written_core=$$(date -u -r build/signoff/ostmix_core/spec/values.csv +%Y-%m-%d) && \
 	run="commit $$commit, values written $$written (ostmix) and $$written_core (ostmix_core)" && \
-	$(PYTHON) -m ostmix.datasheet plots build/datasheet --run "$$run" --out doc && \
+	$(PYTHON) -m ostmix.datasheet plots build/datasheet --run "$$run" --out doc --lo-points doc/lo_range.csv && \
 	$(PYTHON) -m ostmix.datasheet table signoff/ostmix.toml signoff/ostmix_core.toml --run "$$run" \
 	  --out doc/datasheet_table.rst
 

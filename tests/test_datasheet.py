@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostmix.datasheet import Configuration, Row, main, third_order_intercept
+from ostmix.datasheet import (CORNERS, Configuration, Row, draw_lo, main, read_lo_points, read_sweeps,
+                              third_order_intercept)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 TABLE = ["table", "signoff/mixer.toml", "signoff/core.toml", "--values", "runs",
@@ -198,6 +199,71 @@ def test_plots_fail_on_bad_input(case, capsys, change, message):
         edit(case / path, old, new)
     (case / "doc").mkdir()
     status, error = run(capsys, ["plots", "sweeps", "--run", "commit 0123abc", "--out", "doc"])
+    assert status != 0
+    assert message in error
+    assert list((case / "doc").iterdir()) == []
+
+
+# transistor points on the LO plot
+
+POINTS = ["plots", "sweeps", "--run", "commit 0123abc", "--out", "doc", "--lo-points", "lo_range.csv"]
+
+
+def test_lo_points_in_the_colour_of_their_corner(case):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    sweeps = read_sweeps("sweeps", list(CORNERS))
+    points, run = read_lo_points("lo_range.csv", list(CORNERS))
+    assert run == "make lo-range at commit 0123abc, whole mixer with the core extracted"
+    figure, axes = pyplot.subplots()
+    draw_lo(axes, sweeps, points)
+
+    # slow_cold's +3 dBm point comes first in the file
+    expected = {"tt": [2.6, 5.08, 6.69], "slow_cold": [3.51, 5.97, 7.51], "fast_hot": [1.14, 3.51, 5.13]}
+    curves = {line.get_color(): line.get_label() for line in axes.lines if line.get_label() in CORNERS}
+    markers = [line for line in axes.lines if line.get_marker() == "o" and len(line.get_xdata())]
+    found = {}
+    for line in markers:
+        assert line.get_linestyle() == "None"
+        found[curves[line.get_color()]] = (list(line.get_xdata()), list(line.get_ydata()))
+    assert found == {corner: ([-3.0, 0.0, 3.0], gains) for corner, gains in expected.items()}
+    assert len(markers) == 3
+
+    labels = [text.get_text() for text in axes.get_legend().get_texts()]
+    assert "lines: model" in labels
+    assert "points: transistors, core extracted" in labels
+    pyplot.close(figure)
+
+
+def test_plots_with_lo_points(case, capsys):
+    (case / "doc").mkdir()
+    status, error = run(capsys, POINTS)
+    assert status == 0, error
+    text = (case / "doc" / "datasheet_model.rst").read_text()
+    assert "The points are transistor runs at LO -3, 0 and +3 dBm in the colour of their" in text
+    assert "(make lo-range at commit 0123abc, whole mixer with the core extracted)." in text
+    assert png_size(case / "doc" / "model_lo.png") == (640, 400)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "cannot read lo_range.csv"),
+    ("at commit 0123abc,", "at last,", "lo_range.csv:1: the first line does not name the run"),
+    ("fast_hot,-3,1.14,0.2,1.39\nfast_hot,0,3.51,0.2,1.398\nfast_hot,3,5.13,0.19,1.477\n", "",
+     "lo_range.csv: no point at fast_hot"),
+    ("tt,0,5.08,", "tt,0,5.08x,", "gain_db '5.08x' at tt is not a number"),
+    ("slow_cold,0,5.97,", "slow_cold,3,5.97,", "slow_cold at LO 3 dBm appears twice"),
+    ("lo_dbm,gain_db,", "lo_dbm,gain,", "no gain_db column"),
+    ("tt,3,6.69,0.21,1.46", "tt,3,6.69,0.21", "4 columns in 'tt,3,6.69,0.21'"),
+])
+def test_lo_points_fail_on_bad_input(case, capsys, old, new, message):
+    if old is None:
+        (case / "lo_range.csv").unlink()
+    else:
+        edit(case / "lo_range.csv", old, new)
+    (case / "doc").mkdir()
+    status, error = run(capsys, POINTS)
     assert status != 0
     assert message in error
     assert list((case / "doc").iterdir()) == []
