@@ -420,3 +420,14 @@ alone, so a run at LO -3 dBm overwrote the 0 dBm figures of the same corner with
 now keeps each run's settings apart, and a column can name one (``conversion.gain_db@plo_dbm=-3``).
 The rc-check's reader had the same fault and reads only the run at the operating point.
 
+
+Compression bench refused at another LO level
+---------------------------------------------
+
+``signoff sim signoff/ostmix.toml compression --at plo_dbm=3`` stopped with a sign-off error,
+"the deck of bench compression never uses {plo_dbm}". The compression deck reaches the LO level
+only through the bench sources, inside ``pow(10, plo_dbm/10)``, and signoff's check of the deck
+does not read the name there. The leakage deck had the same fault and names the level in a
+.csparam. For the LO range run (``make lo-range``) benches/compression_lo.sp names the level and
+includes the compression deck unchanged, so that the two cannot drift apart. Once the
+compression deck names plo_dbm itself, the wrapper can go.
