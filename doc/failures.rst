@@ -436,3 +436,14 @@ extracted core). The settled standby state was never the problem: every npn stay
 less there. A 100u/0.45u sg13_hv_pmos from vcc to the IF tap, gated by en, now lifts the tap with
 the Q tap. The largest Vce from en falling on is then 1.23, 1.22 and 1.21 V at those corners, set
 by the I quad in the first nanosecond, while the mixer is still biased.
+
+Compression bench refused at another LO level
+---------------------------------------------
+
+``signoff sim signoff/ostmix.toml compression --at plo_dbm=3`` stopped with a sign-off error,
+"the deck of bench compression never uses {plo_dbm}". The compression deck reaches the LO level
+only through the bench sources, inside ``pow(10, plo_dbm/10)``, and signoff's check of the deck
+does not read the name there. The leakage deck had the same fault and names the level in a
+.csparam. For the LO range run (``make lo-range``) benches/compression_lo.sp names the level and
+includes the compression deck unchanged, so that the two cannot drift apart. Once the
+compression deck names plo_dbm itself, the wrapper can go.
