@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CELLS := $(filter-out circuits/ostmix.sp,$(wildcard circuits/*.sp))
 
-.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo settle-16ns crossings rtot rc-check clean
+.PHONY: help tables probes layout layout-png model build unit signoff check datasheet conversion lo-swing lo-ac leakage-64 leakage-nominal netcap stress-lo settle-16ns crossings rtot rc-check band-check clean
 
 help:
 	@echo "make build             remake and compare the fT tables and stress probes, draw the core, compile the model"
@@ -16,6 +16,7 @@ help:
 	@echo "make lo-ac             LO-path loop impedance, supply impedance and load band at three corners"
 	@echo "make rtot              emitter resistance of one IF side, on the schematic"
 	@echo "make rc-check          conversion with the core extracted with wire resistance, against capacitance only"
+	@echo "make band-check        model beside the extracted transistors at 57 to 64 GHz RF, into doc/band_check.csv"
 	@echo "make crossings         the shortest benches at the crossings, as a table"
 	@echo "make leakage-64        the leakage bench over 64 mismatch samples (PLO_DBM=3 for LO +3 dBm)"
 	@echo "make leakage-nominal   2fLO output of the extracted core with no mismatch"
@@ -86,7 +87,7 @@ datasheet: model
 	written=$$(date -u -r build/signoff/ostmix/spec/values.csv +%Y-%m-%d) && \
 	written_core=$$(date -u -r build/signoff/ostmix_core/spec/values.csv +%Y-%m-%d) && \
 	run="commit $$commit, values written $$written (ostmix) and $$written_core (ostmix_core)" && \
-	$(PYTHON) -m ostmix.datasheet plots build/datasheet --run "$$run" --out doc && \
+	$(PYTHON) -m ostmix.datasheet plots build/datasheet --run "$$run" --band-check doc/band_check.csv --out doc && \
 	$(PYTHON) -m ostmix.datasheet table signoff/ostmix.toml signoff/ostmix_core.toml --run "$$run" \
 	  --out doc/datasheet_table.rst
 
@@ -154,6 +155,27 @@ rc-check: layout
 	signoff sim benches/rc.toml conversion --corner $(RC_CORNERS) -j 2 --out build/signoff/rc-check > build/rc_check.log || status=1; \
 	signoff sim signoff/ostmix.toml conversion --corner $(RC_CORNERS) -j 2 --out build/signoff/rc-check-c > build/rc_check_c.log || status=1; \
 	$(PYTHON) -m ostmix.rc_check build/rc_check_c.log build/rc_check.log --corners $(RC_CORNERS) --limit 0.5 || status=1; \
+	exit $$status
+
+# The model beside the extracted transistors across the RF band at tt and fast_hot (design
+# review DR25, DR33, DR41): the conversion bench at each fLO, then the model bench at both
+# corners in the same run for the model's parameters. 58 and 62 GHz are points that no fit
+# uses. A missing figure or a model error over 0.5 dB fails the target once the table is
+# printed, and doc/band_check.csv, which the datasheet's band plot reads, is written whenever
+# every figure is there.
+BAND_CORNERS := tt,fast_hot
+BAND_FLO := 28e9,28.5e9,29.5e9,30.5e9,31.5e9
+band-check: layout model
+	mkdir -p build
+	status=0; \
+	signoff sim signoff/ostmix.toml conversion --corner $(BAND_CORNERS) --at flo=$(BAND_FLO) -j 3 \
+	  --out build/signoff/band-check > build/band_check.log || status=1; \
+	signoff sim signoff/ostmix.toml model --corner $(BAND_CORNERS) -j 1 \
+	  --out build/signoff/band-check-model > build/band_check_model.log || status=1; \
+	$(PYTHON) -m ostmix.band_check build/band_check.log --params build/signoff/band-check-model/spec/model \
+	  --osdi build/model/ostmix.osdi --runs build/band_check_model_runs --corners $(BAND_CORNERS) \
+	  --flo $(BAND_FLO) --limit 0.5 --csv doc/band_check.csv \
+	  --commit $$(git describe --always --dirty --abbrev=7) || status=1; \
 	exit $$status
 
 clean:

@@ -2,7 +2,7 @@
 .include harness.sp
 .option method=gear reltol=1e-4
 .param tstop=8n
-.csparam lo_dbm={plo_dbm} tstop={tstop}
+.csparam lo_dbm={plo_dbm} tstop={tstop} lo_hz={flo}
 .save v(rf_p) v(rf_n) i(vsup) v(vsup) v(vcc) v(xdut.ilo_p) v(xdut.ilo_n) v(xdut.qlo_p) v(xdut.qlo_n)
 .save v(xdut.ifb_p) v(xdut.ifb_n) v(xdut.fol) v(xdut.out_p) v(xdut.out_n)
 .save v(xdut.xcore.c_p) v(xdut.xcore.c_n) v(xdut.xcore.m_p) v(xdut.xcore.m_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n)
@@ -84,7 +84,7 @@ print drift_i_mv_per_ns drift_q_mv_per_ns
 
 echo "period 2e-9" > stimulus.txt
 echo "f_if 1e9" >> stimulus.txt
-echo "f_lo 29.5e9" >> stimulus.txt
+echo "f_lo $&lo_hz" >> stimulus.txt
 echo "load_ohm 100" >> stimulus.txt
 echo "if_dbm_0 $&pif_level" >> stimulus.txt
 .endc

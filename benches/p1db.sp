@@ -1,6 +1,7 @@
 * ostmix p1db: 60 GHz USB output power at IF -30 dBm and four levels up to 0 dBm
 .include harness.sp
 .option method=gear reltol=1e-4
+.csparam lo_hz={flo}
 .save v(rf_p) v(rf_n)
 
 .control
@@ -8,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 echo "period 2e-9" > stimulus.txt
 echo "f_if 1e9" >> stimulus.txt
-echo "f_lo 29.5e9" >> stimulus.txt
+echo "f_lo $&lo_hz" >> stimulus.txt
 echo "load_ohm 100" >> stimulus.txt
 
 let run = 0

@@ -418,6 +418,51 @@ def third_order_intercept(sweep, path):
             "fit_low": float(power[0]), "fit_high": float(power[fit][-1])}
 
 
+def read_band_points(path):
+    """{corner: (rf_ghz, transistor_db)} of the band check's CSV, each sorted by frequency."""
+    try:
+        with open(path, newline="") as handle:
+            text = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+
+    numbered = [(number, line) for number, line in enumerate(text, 1)
+                if line.strip() and not line.lstrip().startswith("#")]
+    if not numbered:
+        raise DatasheetError(f"{path}: no header line")
+    header_number, header_line = numbered[0]
+    header = [name.strip() for name in header_line.split(",")]
+    for name in ("corner", "rf_ghz", "transistor_db"):
+        if name not in header:
+            raise DatasheetError(f"{path}:{header_number}: no {name} column in {header_line.strip()!r}")
+
+    points = {}
+    for number, line in numbered[1:]:
+        words = [word.strip() for word in line.split(",")]
+        if len(words) != len(header):
+            raise DatasheetError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
+        corner = words[header.index("corner")]
+        if not corner:
+            raise DatasheetError(f"{path}:{number}: no corner")
+        values = []
+        for name in ("rf_ghz", "transistor_db"):
+            word = words[header.index(name)]
+            try:
+                value = float(word)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {name} {word!r} is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: {name} {word!r} is not finite")
+            values.append(value)
+        if values[0] in points.get(corner, {}):
+            raise DatasheetError(f"{path}:{number}: {corner} at {values[0]:g} GHz appears twice")
+        points.setdefault(corner, {})[values[0]] = values[1]
+    if not points:
+        raise DatasheetError(f"{path}: no points")
+    return {corner: (np.array(sorted(found)), np.array([found[key] for key in sorted(found)]))
+            for corner, found in points.items()}
+
+
 def read_sweeps(directory, corners):
     sweeps = {}
     for corner in corners:
@@ -451,15 +496,18 @@ def save(pyplot, figure, path):
     pyplot.close(figure)
 
 
-def draw_plots(sweeps, directory):
+def draw_plots(sweeps, directory, band_points=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    # band
+    # band, with the band check's transistor points beside the model's curves
     figure, axes = new_axes(pyplot, "RF frequency (GHz)", "conversion gain (dB)")
     for corner, sweep in sweeps.items():
-        axes.plot(sweep["band"]["rf_ghz"], sweep["band"]["gain_db"], color=COLOURS.get(corner), label=corner)
+        axes.plot(sweep["band"]["rf_ghz"], sweep["band"]["gain_db"], color=COLOURS.get(corner), label=f"{corner} model")
+    for corner, (frequency, gain) in (band_points or {}).items():
+        axes.plot(frequency, gain, linestyle="none", marker="o", color=COLOURS.get(corner),
+                  label=f"{corner} extracted transistors")
     for index, edge in enumerate(BAND_GHZ):
         axes.axvline(edge, color="grey", linestyle="--", linewidth=1,
                      label=f"band {BAND_GHZ[0]:g} to {BAND_GHZ[1]:g} GHz" if index == 0 else None)
@@ -493,7 +541,7 @@ def draw_plots(sweeps, directory):
     save(pyplot, figure, os.path.join(directory, "model_two_tone.png"))
 
 
-def model_include(sweeps, run, command):
+def model_include(sweeps, run, command, band_points=None):
     corners = list(sweeps)
     first = sweeps[corners[0]]
     band = first["band"]["rf_ghz"]
@@ -518,7 +566,7 @@ def model_include(sweeps, run, command):
         ".. figure:: model_band.png",
         "",
         f"   Conversion gain of the model against RF frequency, {band[0]:g} to {band[-1]:g} GHz, with the",
-        f"   band edges marked. Model, {run_text}.",
+        f"   band edges marked. Model, {run_text}.{band_check_text(band_points)}",
         "",
         ".. figure:: model_lo.png",
         "",
@@ -532,6 +580,14 @@ def model_include(sweeps, run, command):
         f"   Model, {run_text}.",
     ]
     return "\n".join(lines) + "\n"
+
+
+def band_check_text(band_points):
+    if not band_points:
+        return ""
+    corners = " and ".join(band_points)
+    return (f" The points are the extracted transistors at {corners} from the recorded band check"
+            f" (``make band-check``, doc/band_check.csv).")
 
 
 # command line
@@ -558,6 +614,7 @@ def main(argv=None):
     plots.add_argument("--corners", default=",".join(CORNERS))
     plots.add_argument("--run", required=True, help="names the run in the captions")
     plots.add_argument("--out", required=True, help="folder for the PNGs and datasheet_model.rst")
+    plots.add_argument("--band-check", help="CSV of the band check, whose transistor points join the band plot")
 
     arguments = parser.parse_args(argv)
     command = "python3 -m ostmix.datasheet " + shlex.join(argv)
@@ -567,8 +624,9 @@ def main(argv=None):
             write(arguments.out, results_table(configurations, arguments.run, command))
         else:
             sweeps = read_sweeps(arguments.sweeps, arguments.corners.split(","))
-            text = model_include(sweeps, arguments.run, command)
-            draw_plots(sweeps, arguments.out)
+            band_points = read_band_points(arguments.band_check) if arguments.band_check else None
+            text = model_include(sweeps, arguments.run, command, band_points)
+            draw_plots(sweeps, arguments.out, band_points)
             write(os.path.join(arguments.out, "datasheet_model.rst"), text)
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

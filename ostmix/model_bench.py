@@ -20,11 +20,6 @@ PA_FARAD = 20e-15
 BLOCK_WORKERS = 4
 
 
-def lo_port_amplitude(port_impedance, plo_dbm):
-    """Peak voltage at the lo port from the 50 ohm LO source of sources.sp."""
-    return blocks.lo_source_amplitude(plo_dbm) * abs(port_impedance / (port_impedance + 50.0))
-
-
 # block records to parameters
 
 def at_rest(folder):
@@ -54,11 +49,8 @@ def at_rest(folder):
     c_lo, c_if = max(c_lo, 0.0), max(c_if, 0.0)
     return {
         "params": {"r_lo": r_lo, "c_lo": c_lo, "r_if": r_if, "c_if": c_if, "a_if": a_if,
-                   **{name: drives[name] for name in ("a_i", "f_i", "q_i", "a_q", "f_q", "q_q")},
                    "r_o": tank["r_o"], "f_o": tank["f_o"], "q_o": tank["q_o"]},
-        "lo_impedance": lo_impedance,
-        # the model's own drives at fLO, so that the model converts as the switching fit assumed
-        "drives": fit.drives_at(drives, blocks.F_LO),
+        "sections": {name: drives[name] for name in ("a_i", "f_i", "q_i", "a_q", "f_q", "q_q")},
         "side": (frequency_rf, side),
         "fit_db": {"lo_i_fit_db": drives["i_fit_db"], "lo_q_fit_db": drives["q_fit_db"],
                    "lo_phase_fit_deg": drives["phase_fit_deg"], "load_fit_db": tank["rms_db"]},
@@ -71,7 +63,7 @@ def if_pair(folder):
                                                         [("id_re", "id_im"), ("vb_re", "vb_im")])
     gm_if = abs(blocks.at_frequency(frequency, current / base, blocks.F_IF))
     # source-referred, since the switching runs are driven from the same IF source
-    steered = abs(blocks.at_frequency(frequency, current, blocks.F_IF_SWITCHING))
+    steered = {f_if: abs(blocks.at_frequency(frequency, current, f_if)) for f_if in blocks.if_switching()}
 
     amplitudes, fundamentals = [], []
     for k in range(len(blocks.IF_LEVELS_DBM)):
@@ -83,27 +75,90 @@ def if_pair(folder):
     return {"gm_if": gm_if, "v_c": compression["v_c"], "steered": steered, "compression_fit_db": compression["rms_db"]}
 
 
-def switching(folder_of, rest, pair):
-    """v_sw and g_sw from the mixer in place at each LO level."""
-    frequency_rf, side = rest["side"]
-    usb = 2 * blocks.F_LO + blocks.F_IF_SWITCHING
-    side_usb = np.interp(usb, frequency_rf, np.abs(side))
-    source = blocks.source_amplitude(-30)
-    window = 10 / blocks.F_LO
+def in_place(folder, flo):
+    """The USB and both quad drives at fLO, as complex amplitudes over the settled record."""
+    time, output, drive_i, drive_q = blocks.read_columns(folder / "in_place.txt", ["time", "vd", "di", "dq"])
+    window = 20 / flo
+    return {"usb": fit.settled_tone(time, output, 2.1 * flo, window),
+            "drive_i": fit.settled_tone(time, drive_i, flo, window),
+            "drive_q": fit.settled_tone(time, drive_q, flo, window)}
 
-    drive_i, drive_q, angle = rest["drives"]
-    drives_i, drives_q, ratios = [], [], []
-    for plo_dbm in blocks.LO_LEVELS_DBM:
-        time, output = blocks.read_columns(folder_of(plo_dbm) / "in_place.txt", ["time", "vd"])
-        amplitude = abs(fit.settled_tone(time, output, usb, 2 * window))
-        current = amplitude / side_usb
-        # the USB carries half of the switching function's 2fLO term times the steered current
-        ratios.append(2 * current / (pair["steered"] * source))
-        port = lo_port_amplitude(rest["lo_impedance"], plo_dbm)
-        drives_i.append(drive_i * port)
-        drives_q.append(drive_q * port)
-    result = fit.fit_switching(drives_i, drives_q, ratios, angle)
-    return {"v_sw": result["v_sw"], "g_sw": result["g_sw"], "switching_fit_db": result["rms_db"]}
+
+def drives(rest, records, pair):
+    """The LO sections, their limiters and the quads' switching, from the mixer in place.
+
+    The drives at rest leave out the buffers' drive limit and the quads' loading while they
+    switch, so everything here comes from the drives that the quads see while converting: the
+    gain ahead of each limiter and its limit from three LO levels at 29.5 GHz, the switching
+    from the conversion at those levels, and the sections across the band from the drives at
+    LO 0 dBm at the band edges and at 29.5 GHz (between the levels there).
+    """
+    params = rest["params"]
+    levels = blocks.LO_LEVELS_DBM
+    port = [model_sim.port_amplitude(params, blocks.F_LO, level) for level in levels]
+    limiters = {name: fit.fit_limiter(port, [abs(records[blocks.F_LO, level][f"drive_{name}"]) for level in levels])
+                for name in ("i", "q")}
+    limit_i, limit_q = limiters["i"]["limit"], limiters["q"]["limit"]
+
+    def ahead(record, name):
+        return fit.unlimited_drive(abs(record[f"drive_{name}"]), limiters[name]["limit"])
+
+    # every run in place, the band edges at LO 0 dBm too, so that the switching holds at the level of the band
+    at_levels = [records[blocks.F_LO, level] for level in levels]
+    quads = fit.fit_switching([ahead(records[key], "i") for key in blocks.IN_PLACE],
+                              [ahead(records[key], "q") for key in blocks.IN_PLACE],
+                              [conversion_ratio(records[key], rest, pair, key[0]) for key in blocks.IN_PLACE],
+                              [angle_between(records[key]) for key in blocks.IN_PLACE], limit_i, limit_q)
+
+    frequencies = sorted({flo for flo, _ in blocks.IN_PLACE})
+    gain_i, gain_q, angles, ports = [], [], [], []
+    for flo in frequencies:
+        ports.append(model_sim.port_amplitude(params, flo, 0))
+        if flo == blocks.F_LO:
+            gain_i.append(limiters["i"]["gain"])
+            gain_q.append(limiters["q"]["gain"])
+            angles.append(float(np.interp(0, levels, [angle_between(record) for record in at_levels])))
+        else:
+            gain_i.append(ahead(records[flo, 0], "i") / ports[-1])
+            gain_q.append(ahead(records[flo, 0], "q") / ports[-1])
+            angles.append(angle_between(records[flo, 0]))
+    sections = fit.fit_converting_drives(frequencies, gain_i, gain_q, angles, ports, limit_i, limit_q,
+                                         quads["v_sw"], start=rest["sections"])
+    return {"sections": {name: sections[name] for name in ("a_i", "f_i", "q_i", "a_q", "f_q", "q_q")},
+            "l_i": limit_i, "l_q": limit_q, "v_sw": quads["v_sw"], "g_sw": quads["g_sw"],
+            "fit_db": {"limit_i_fit_db": limiters["i"]["rms_db"], "limit_q_fit_db": limiters["q"]["rms_db"],
+                       "drive_i_fit_db": sections["i_fit_db"], "drive_q_fit_db": sections["q_fit_db"],
+                       "drive_phase_fit_deg": sections["phase_fit_deg"],
+                       "drive_coefficient_fit_db": sections["coefficient_fit_db"],
+                       "switching_fit_db": quads["rms_db"]}}
+
+
+def angle_between(record):
+    return float(abs(np.angle(record["drive_i"] / record["drive_q"], deg=True)))
+
+
+def conversion_ratio(record, rest, pair, flo):
+    """Steered IF current to the USB current at the collectors, of one run in place."""
+    usb = 2.1 * flo
+    side = fit.tank_impedance(usb, rest["params"]["r_o"], rest["params"]["f_o"], rest["params"]["q_o"],
+                              PA_OHM, PA_FARAD)
+    current = abs(record["usb"]) / abs(side)
+    # the USB carries half of the switching function's 2fLO term times the steered current
+    return 2 * current / (pair["steered"][flo / 10] * blocks.source_amplitude(-30))
+
+
+def band_edge_error_db(params, records, rest, pair):
+    """The model's conversion against the transistors' at each band edge, the larger error in dB."""
+    errors = []
+    for flo in blocks.BAND_EDGES_HZ:
+        drive_i, drive_q, angle = fit.drives_at(params, flo)
+        port = model_sim.port_amplitude(params, flo, 0)
+        v_sw = params["v_sw"]
+        coefficient = fit.switching_coefficient(drive_i * port / v_sw, drive_q * port / v_sw, angle,
+                                                params["l_i"] / v_sw, params["l_q"] / v_sw)
+        model = params["g_sw"] * coefficient
+        errors.append(20 * math.log10(model / conversion_ratio(records[flo, 0], rest, pair, flo)))
+    return max(errors, key=abs)
 
 
 # the bench
@@ -123,14 +178,11 @@ def main():
     if not OSDI.is_file():
         raise fit.FitError(f"no compiled model at {OSDI}; run make model")
 
-    def folder_of(plo_dbm):
-        return folder / f"in_place_{plo_dbm:+d}dbm"
-
     # The block runs share no state, so they go four at a time, each on one thread, longest
     # first. The conversion bench is the transistor side of the agreement row, which holds at
     # typical alone, so it runs there and nowhere else.
-    runs = [(folder_of(plo_dbm), "in_place", blocks.deck_in_place(header, netlist, plo_dbm))
-            for plo_dbm in blocks.LO_LEVELS_DBM]
+    runs = [(folder / blocks.in_place_name(flo, level), "in_place", blocks.deck_in_place(header, netlist, level, flo))
+            for flo, level in blocks.IN_PLACE]
     runs += [(folder / "at_rest", "ac", blocks.deck_ac(header, netlist)),
              (folder / "if_pair", "if_pair", blocks.deck_if_pair(header, netlist))]
     if corner == TYPICAL:
@@ -142,10 +194,11 @@ def main():
 
     rest = at_rest(folder / "at_rest")
     pair = if_pair(folder / "if_pair")
-    quads = switching(folder_of, rest, pair)
-
-    params = dict(rest["params"], gm_if=pair["gm_if"], v_c=pair["v_c"], v_sw=quads["v_sw"], g_sw=quads["g_sw"],
-                  v_os=0.0, i_sw_os=0.0, i_vcc=values["supply_a"], r_iref=values["iref_v"] / 100e-6)
+    records = {(flo, level): in_place(folder / blocks.in_place_name(flo, level), flo) for flo, level in blocks.IN_PLACE}
+    lo = drives(rest, records, pair)
+    params = dict(rest["params"], **lo["sections"], l_i=lo["l_i"], l_q=lo["l_q"], v_sw=lo["v_sw"], g_sw=lo["g_sw"],
+                  gm_if=pair["gm_if"], v_c=pair["v_c"], v_os=0.0, i_sw_os=0.0, i_off=model_sim.I_OFF,
+                  i_vcc=values["supply_a"], r_iref=values["iref_v"] / 100e-6)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
 
     runs = model_sim.RunFolders(str(folder / "model"))
@@ -159,8 +212,8 @@ def main():
         figures["lo_1db_dbm"] = model_sim.lo_1db_dbm(sweep, model_sim.switching_limit(params, gain))
     except model_sim.ModelError as error:
         print(f"ostmix.model_bench: lo_1db_dbm not measured: {error}", file=sys.stderr)
-    figures |= rest["fit_db"] | {"compression_fit_db": pair["compression_fit_db"],
-                                 "switching_fit_db": quads["switching_fit_db"]}
+    figures |= rest["fit_db"] | lo["fit_db"] | {"compression_fit_db": pair["compression_fit_db"],
+                                                "band_edge_fit_db": band_edge_error_db(params, records, rest, pair)}
 
     if corner == TYPICAL:
         transistor = spectrum.conversion(str(folder / "conversion"))["gain_db"]
@@ -168,7 +221,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    for name in ("gm_if", "v_c", "v_sw", "g_sw", "f_o", "q_o", "r_o"):
+    for name in ("gm_if", "v_c", "v_sw", "g_sw", "l_i", "l_q", "f_o", "q_o", "r_o"):
         print(f"param_{name} = {params[name]:.5g}")
 
 

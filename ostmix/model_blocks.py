@@ -176,6 +176,16 @@ vdq_n dq_n qlo_n {drive_q[1]}
 """
 
 
+def if_switching():
+    """The IF of each run in place, a tenth of its fLO."""
+    return sorted({flo / 10 for flo, _ in IN_PLACE})
+
+
+def if_points(step=50e6):
+    """Points of a linear AC sweep from the IF up to the highest switching IF, each on the grid."""
+    return int(round((max(if_switching()) - F_IF) / step)) + 1
+
+
 def deck_if_pair(header, netlist, steer=0.4):
     """IF pair with both quads steered one way: AC transfer, then 1 GHz compression."""
     drive = (f"dc {steer / 2:g}", f"dc {-steer / 2:g}")
@@ -192,7 +202,7 @@ def deck_if_pair(header, netlist, steer=0.4):
 set wr_singlescale
 set wr_vecnames
 op
-ac lin 5 {F_IF:g} {F_IF_SWITCHING:g}
+ac lin {if_points()} {F_IF:g} {max(if_switching()):g}
 let id_re = real(i(vcol_p) - i(vcol_n))
 let id_im = imag(i(vcol_p) - i(vcol_n))
 let vb_re = real(v(ifb_p) - v(ifb_n))
@@ -204,32 +214,42 @@ wrdata if_ac.txt id_re id_im vb_re vb_im
 """
 
 
-# the whole mixer in place at one LO power, IF small at a tenth of fLO
+# the whole mixer in place at one LO power and frequency, IF small at a tenth of fLO
 
 LO_LEVELS_DBM = (-6, -3, 3)
+BAND_EDGES_HZ = (28.0e9, 31.5e9)
+IN_PLACE = tuple((F_LO, level) for level in LO_LEVELS_DBM) + tuple((flo, 0) for flo in BAND_EDGES_HZ)
 
 
-def deck_in_place(header, netlist, plo_dbm, settle=2.5e-9, periods=20):
+def in_place_name(flo, plo_dbm):
+    return f"in_place_{flo / 1e9:.1f}ghz_{plo_dbm:+d}dbm"
+
+
+def deck_in_place(header, netlist, plo_dbm, flo=F_LO, settle=2.5e-9, periods=20, samples=64):
     """The mixer between the bench sources and the PA-driver load, as the harness connects it.
 
     The quads see their own buffers and couplings here, which the ideal drives of the core
-    alone do not give them.
+    alone do not give them, and the record keeps both quad drives beside the output.
     """
-    stop = settle + periods / F_LO
-    return f"""* ostmix model block: the mixer in place at LO {plo_dbm:g} dBm
+    # samples a period on the linearized grid, so that the window holds whole periods of it
+    step = 1 / (samples * flo)
+    stop = step * round((settle + periods / flo) / step)
+    return f"""* ostmix model block: the mixer in place at LO {plo_dbm:g} dBm, {flo / 1e9:g} GHz
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT / "benches" / "harness.sp"}"
-.param plo_dbm={plo_dbm:g} pif_dbm=-30 fif={F_IF_SWITCHING:.12g}
+.param plo_dbm={plo_dbm:g} pif_dbm=-30 flo={flo:.12g} fif={flo / 10:.12g}
 .option method=gear reltol=1e-4
-.save v(rf_p) v(rf_n)
+.save v(rf_p) v(rf_n) v(xdut.ilo_p) v(xdut.ilo_n) v(xdut.qlo_p) v(xdut.qlo_n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.6g} 0 0.5p
+tran {step:.9g} {stop:.9g} 0 0.5p
 linearize
 let vd = v(rf_p) - v(rf_n)
-wrdata in_place.txt vd
+let di = v(xdut.ilo_p) - v(xdut.ilo_n)
+let dq = v(xdut.qlo_p) - v(xdut.qlo_n)
+wrdata in_place.txt vd di dq
 .endc
 .end
 """

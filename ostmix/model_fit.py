@@ -5,6 +5,9 @@ import math
 import numpy as np
 
 
+LIMIT_CEILING = 10.0
+
+
 class FitError(Exception):
     pass
 
@@ -77,6 +80,17 @@ def shunt(frequency, admittance, port):
 
 # tuned load: one side's tank, with the PA-driver input taken off
 
+def tank_impedance(frequency, resistance, centre, quality, load_ohm=50.0, load_farad=20e-15):
+    """One side's impedance: the model's parallel tank beside the PA-driver input."""
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    omega_o = 2 * math.pi * centre
+    capacitance = quality / (omega_o * resistance)
+    inductance = resistance / (omega_o * quality)
+    admittance = (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+                  + 1 / load_ohm + 1j * omega * load_farad)
+    return 1 / admittance
+
+
 def fit_tank(frequency, side_impedance, load_ohm=50.0, load_farad=20e-15):
     """Resistance, centre and quality of a parallel tank, from one side's impedance with its load."""
     frequency = np.asarray(frequency, dtype=float)
@@ -131,29 +145,94 @@ def fit_compression(amplitude, fundamental, gm):
     return {"v_c": float(v_c), "rms_db": error}
 
 
+# LO buffers: the drive limit
+
+def limited_drive(amplitude, limit):
+    """Fundamental of limit tanh(amplitude sin theta / limit), the drive behind a limiter."""
+    return limit * describing_function(amplitude / limit)
+
+
+def unlimited_drive(drive, limit):
+    """The amplitude ahead of the limiter that gives a drive of this fundamental."""
+    ceiling = 4 / math.pi * limit
+    if not 0 < drive < ceiling:
+        raise FitError(f"a drive of {drive:.4g} V is not below the limiter's {ceiling:.4g} V")
+    low, high = 0.0, drive
+    while limited_drive(high, limit) < drive:
+        high *= 2
+    for _ in range(60):
+        middle = (low + high) / 2
+        if limited_drive(middle, limit) < drive:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fit_limiter(port, drive):
+    """Gain h and limit L of drive = L f(h port / L), f the tanh fundamental, over LO levels."""
+    port = np.asarray(port, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if len(port) < 3 or len(drive) != len(port):
+        raise FitError(f"the limiter fit needs at least 3 LO levels, got {len(port)}")
+    if np.any(port <= 0) or np.any(drive <= 0) or not np.all(np.isfinite(port * drive)):
+        raise FitError("a port or drive amplitude is not positive")
+    if np.any(np.diff(port) <= 0):
+        raise FitError("the LO levels of the limiter fit are not rising")
+
+    def residual(p):
+        model = np.array([limited_drive(p[0] * v, p[1]) for v in port])
+        return 20 * np.log10(model / drive)
+
+    gain = float(drive[0] / port[0])
+    best = None
+    for limit in (0.5, 1.0, 3.0):
+        p, error = least_squares(residual, [gain, limit * float(np.max(drive))],
+                                 [1e-3 * gain, 0.05 * float(np.max(drive))], [1e3 * gain, LIMIT_CEILING])
+        if best is None or error < best[1]:
+            best = (p, error)
+    p, error = best
+    return {"gain": float(p[0]), "limit": float(p[1]), "rms_db": error}
+
+
 # quads: 2fLO coefficient of the product of two tanh switches
 
-def switching_coefficient(x_i, x_q, angle=90.0, points=512):
-    """Amplitude of the 2 theta harmonic of tanh(x_i cos theta) tanh(x_q cos(theta - angle))."""
+def switching_coefficient(x_i, x_q, angle=90.0, limit_i=None, limit_q=None, points=512):
+    """Amplitude of the 2 theta harmonic of tanh(x_i cos theta) tanh(x_q cos(theta - angle)),
+    each drive first through its limiter limit tanh(x / limit) where a limit is given."""
     theta = 2 * math.pi * np.arange(points) / points
-    product = np.tanh(x_i * np.cos(theta)) * np.tanh(x_q * np.cos(theta - math.radians(angle)))
+    drive_i = x_i * np.cos(theta)
+    drive_q = x_q * np.cos(theta - math.radians(angle))
+    if limit_i is not None:
+        drive_i = limit_i * np.tanh(drive_i / limit_i)
+    if limit_q is not None:
+        drive_q = limit_q * np.tanh(drive_q / limit_q)
+    product = np.tanh(drive_i) * np.tanh(drive_q)
     return float(2 * abs(np.fft.rfft(product)[2]) / points)
 
 
-def fit_switching(amplitude_i, amplitude_q, ratio, angle=90.0):
+def fit_switching(amplitude_i, amplitude_q, ratio, angle=90.0, limit_i=None, limit_q=None):
     """v_sw and g_sw so that g_sw c2(A_i/v_sw, A_q/v_sw) matches each drive's conversion ratio,
-    with the drives the given angle apart."""
+    with the drives the given angle apart (one for all levels, or one a level) and each
+    through its limiter where a limit is given."""
     amplitude_i = np.asarray(amplitude_i, dtype=float)
     amplitude_q = np.asarray(amplitude_q, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
+    angles = np.broadcast_to(np.asarray(angle, dtype=float), ratio.shape)
     if len(ratio) < 3:
         raise FitError(f"the switching fit needs at least 3 drive levels, got {len(ratio)}")
+    if len(amplitude_i) != len(ratio) or len(amplitude_q) != len(ratio):
+        raise FitError("the switching fit needs one drive of each quad a level")
     if np.any(ratio <= 0):
         raise FitError("a conversion ratio is not positive")
 
+    def scaled(limit, v_sw):
+        return None if limit is None else limit / v_sw
+
     def model(p):
-        return p[1] * np.array([switching_coefficient(a / p[0], b / p[0], angle)
-                                for a, b in zip(amplitude_i, amplitude_q)])
+        return p[1] * np.array([switching_coefficient(a / p[0], b / p[0], c,
+                                                      scaled(limit_i, p[0]), scaled(limit_q, p[0]))
+                                for a, b, c in zip(amplitude_i, amplitude_q, angles)])
 
     def residual(p):
         return 20 * np.log10(model(p) / ratio)
@@ -208,13 +287,16 @@ def settled_tone(time, values, frequency, window, tolerance_db=0.1):
     return whole
 
 
-def fit_drives(frequency, drive_i, drive_q, degrees_per_db=10.0):
+def fit_drives(frequency, drive_i, drive_q, degrees_per_db=10.0, start=None):
     """Gain, centre and quality of the I and Q sections, on both magnitudes in dB and on the
-    phase between the drives, since the quads convert through the product of the two."""
+    phase between the drives, since the quads convert through the product of the two.
+
+    start, a set of sections (a_i, f_i, q_i, a_q, f_q, q_q), is tried before the usual starts.
+    """
     frequency = np.asarray(frequency, dtype=float)
     drive_i, drive_q = np.asarray(drive_i), np.asarray(drive_q)
-    if len(frequency) < 4:
-        raise FitError(f"the drive fit needs at least 4 points, got {len(frequency)}")
+    if len(frequency) < 3:
+        raise FitError(f"the drive fit needs at least 3 points, got {len(frequency)}")
     if np.any(np.abs(drive_i) <= 0) or np.any(np.abs(drive_q) <= 0) or not np.all(np.isfinite(drive_i * drive_q)):
         raise FitError("a drive response has a zero or non-finite point")
     middle = float(np.sqrt(frequency[0] * frequency[-1]))
@@ -233,16 +315,81 @@ def fit_drives(frequency, drive_i, drive_q, degrees_per_db=10.0):
                                20 * np.log10(np.abs(model_q) / np.abs(drive_q)),
                                phase_error(model_i, model_q) / degrees_per_db))
 
-    best = None
+    starts = []
+    if start is not None:
+        starts.append([start["a_i"], start["f_i"] / middle, start["q_i"], start["a_q"], start["f_q"] / middle, start["q_q"]])
     for centre_i, centre_q in ((0.8, 1.25), (1.25, 0.8), (1.0, 1.0)):
         for quality in (0.7, 2.0, 5.0):
-            start = [float(np.max(np.abs(drive_i))), centre_i, quality, float(np.max(np.abs(drive_q))), centre_q, quality]
-            p, error = least_squares(residual, start, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
-            if best is None or error < best[1]:
-                best = (p, error)
+            starts.append([float(np.max(np.abs(drive_i))), centre_i, quality, float(np.max(np.abs(drive_q))), centre_q, quality])
+    best = None
+    for first in starts:
+        p, error = least_squares(residual, first, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
+        if best is None or error < best[1] - 1e-9:
+            best = (p, error)
     p, _ = best
     model_i, model_q = sections(p)
     return {"a_i": float(p[0]), "f_i": float(p[1] * middle), "q_i": float(p[2]),
             "a_q": float(p[3]), "f_q": float(p[4] * middle), "q_q": float(p[5]),
             "i_fit_db": rms_db(model_i, drive_i), "q_fit_db": rms_db(model_q, drive_q),
             "phase_fit_deg": float(np.sqrt(np.mean(phase_error(model_i, model_q) ** 2)))}
+
+
+def fit_converting_drives(frequency, drive_i, drive_q, angle, port, limit_i, limit_q, v_sw,
+                          start=None, weight=30.0, degrees_per_db=10.0):
+    """I and Q sections from the quads' drives while they convert, one LO level across the band.
+
+    drive_i and drive_q are the drive amplitudes ahead of each limiter per volt at the lo port,
+    angle the measured angle between the drives in degrees, and port the lo port's amplitude.
+    The quads convert through the product of their switches, so the 2fLO coefficient that the
+    sections give through the limiters is held to the measured drives' own, weight times as
+    firmly as each drive and the angle.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    drive_i, drive_q = np.asarray(drive_i, dtype=float), np.asarray(drive_q, dtype=float)
+    angle, port = np.asarray(angle, dtype=float), np.asarray(port, dtype=float)
+    count = len(frequency)
+    if count < 3:
+        raise FitError(f"the drive fit needs at least 3 frequencies, got {count}")
+    if any(len(values) != count for values in (drive_i, drive_q, angle, port)):
+        raise FitError("the drive fit needs a drive of each quad, an angle and a port amplitude a frequency")
+    if np.any(drive_i <= 0) or np.any(drive_q <= 0) or np.any(port <= 0):
+        raise FitError("a drive or port amplitude is not positive")
+    middle = float(np.sqrt(frequency[0] * frequency[-1]))
+
+    def coefficients(amplitude_i, amplitude_q, angles):
+        return np.array([switching_coefficient(a * v / v_sw, b * v / v_sw, c, limit_i / v_sw, limit_q / v_sw)
+                         for a, b, c, v in zip(amplitude_i, amplitude_q, angles, port)])
+
+    target = coefficients(drive_i, drive_q, angle)
+    if np.any(target <= 0):
+        raise FitError("the measured drives give no 2fLO term")
+
+    def sections(p):
+        return bandpass(frequency, p[0], p[1] * middle, p[2]), bandpass(frequency, p[3], p[4] * middle, p[5])
+
+    def residual(p):
+        model_i, model_q = sections(p)
+        angles = np.abs(np.angle(model_i / model_q, deg=True))
+        converted = coefficients(np.abs(model_i), np.abs(model_q), angles)
+        return np.concatenate((20 * np.log10(np.abs(model_i) / drive_i), 20 * np.log10(np.abs(model_q) / drive_q),
+                               (angles - angle) / degrees_per_db, weight * 20 * np.log10(converted / target)))
+
+    starts = []
+    if start is not None:
+        starts.append([start["a_i"], start["f_i"] / middle, start["q_i"], start["a_q"], start["f_q"] / middle, start["q_q"]])
+    for centre_i, centre_q in ((0.8, 1.25), (1.25, 0.8), (1.0, 1.0)):
+        for quality in (0.7, 2.0, 5.0):
+            starts.append([float(np.max(drive_i)), centre_i, quality, float(np.max(drive_q)), centre_q, quality])
+    best = None
+    for first in starts:
+        p, error = least_squares(residual, first, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
+        if best is None or error < best[1] - 1e-9:
+            best = (p, error)
+    p, _ = best
+    error = residual(p)
+    return {"a_i": float(p[0]), "f_i": float(p[1] * middle), "q_i": float(p[2]),
+            "a_q": float(p[3]), "f_q": float(p[4] * middle), "q_q": float(p[5]),
+            "i_fit_db": float(np.sqrt(np.mean(error[:count] ** 2))),
+            "q_fit_db": float(np.sqrt(np.mean(error[count:2 * count] ** 2))),
+            "phase_fit_deg": float(np.sqrt(np.mean((error[2 * count:3 * count] * degrees_per_db) ** 2))),
+            "coefficient_fit_db": float(np.sqrt(np.mean((error[3 * count:] / weight) ** 2)))}

@@ -18,13 +18,15 @@ SOURCES = os.path.join(ROOT, "benches", "sources.sp")
 
 PARAMETERS = (
     "r_if", "c_if", "a_if", "gm_if", "v_c", "v_os", "i_sw_os",
-    "r_lo", "c_lo", "a_i", "f_i", "q_i", "a_q", "f_q", "q_q",
-    "v_sw", "g_sw", "r_o", "f_o", "q_o", "i_vcc", "r_iref",
+    "r_lo", "c_lo", "a_i", "f_i", "q_i", "a_q", "f_q", "q_q", "l_i", "l_q",
+    "v_sw", "g_sw", "r_o", "f_o", "q_o", "i_vcc", "i_off", "r_iref",
 )
 SIGNED = {"v_os", "i_sw_os"}
 NON_NEGATIVE = {"c_if", "c_lo"}
 
 VDD = 3.3
+# standby supply current, until a transistor run of the enable gives it
+I_OFF = 20e-9
 F_IF = 1e9
 TWO_TONE_IF = (0.99e9, 1.01e9)
 PERIOD = 2e-9
@@ -103,7 +105,7 @@ def deck_text(params, osdi, flo, plo_dbm, pif_dbm, two_tone):
         f".include {SOURCES}",
         "",
         model_card(params).rstrip("\n"),
-        "nmix vcc 0 if_p if_n lo rf_p rf_n iref ostmix_fit",
+        "nmix vcc 0 if_p if_n lo rf_p rf_n iref vcc ostmix_fit",
         "",
         f".param vdd={VDD:g} flo={flo:.12g} plo_dbm={plo_dbm:.12g} pif_dbm={pif_dbm:.12g}",
         tones,
@@ -242,6 +244,13 @@ def two_tone(runs, params, osdi):
     return rows
 
 
+def port_amplitude(params, flo, plo_dbm):
+    """Peak voltage at the model's lo port from the 50 ohm LO source of sources.sp."""
+    omega = 2 * math.pi * flo
+    port = 1 / (1 / params["r_lo"] + 1j * omega * params["c_lo"])
+    return blocks.lo_source_amplitude(plo_dbm) * abs(port / (port + 50.0))
+
+
 def switching_limit(params, gain_db, flo=29.5e9, plo_dbm=0.0):
     """The gain with hard-switching quads, from the gain at the same point and LO power.
 
@@ -250,11 +259,11 @@ def switching_limit(params, gain_db, flo=29.5e9, plo_dbm=0.0):
     switches this sharp would leave pulses of a step or two where the drives are far from
     quadrature.
     """
-    omega = 2 * math.pi * flo
-    port = 1 / (1 / params["r_lo"] + 1j * omega * params["c_lo"])
-    amplitude = blocks.lo_source_amplitude(plo_dbm) * abs(port / (port + 50.0))
+    amplitude = port_amplitude(params, flo, plo_dbm)
     drive_i, drive_q, angle = fit.drives_at(params, flo)
-    soft = fit.switching_coefficient(drive_i * amplitude / params["v_sw"], drive_q * amplitude / params["v_sw"], angle)
+    v_sw = params["v_sw"]
+    soft = fit.switching_coefficient(drive_i * amplitude / v_sw, drive_q * amplitude / v_sw, angle,
+                                     params["l_i"] / v_sw, params["l_q"] / v_sw)
     hard = fit.switching_coefficient(1e4, 1e4, angle)
     if soft <= 0 or hard <= 0:
         raise ModelError(f"the drives are in phase at {flo:g} Hz, so the switches give no 2fLO term")

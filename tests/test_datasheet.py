@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostmix.datasheet import Configuration, Row, main, third_order_intercept
+from ostmix.datasheet import Configuration, Row, main, read_band_points, third_order_intercept
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 TABLE = ["table", "signoff/mixer.toml", "signoff/core.toml", "--values", "runs",
@@ -198,6 +198,49 @@ def test_plots_fail_on_bad_input(case, capsys, change, message):
         edit(case / path, old, new)
     (case / "doc").mkdir()
     status, error = run(capsys, ["plots", "sweeps", "--run", "commit 0123abc", "--out", "doc"])
+    assert status != 0
+    assert message in error
+    assert list((case / "doc").iterdir()) == []
+
+
+# band check points
+
+def test_band_points_by_corner_in_frequency_order():
+    points = read_band_points(str(CASES / "band_check.csv"))
+    assert list(points) == ["tt", "fast_hot"]
+    assert list(points["tt"][0]) == [57.0, 60.0, 64.0]
+    assert list(points["tt"][1]) == [4.7384, 5.0769, 3.7225]
+    assert list(points["fast_hot"][0]) == [57.0, 64.0]
+    assert list(points["fast_hot"][1]) == [2.5666, 3.1981]
+
+
+def test_plots_with_the_band_check(case, capsys):
+    (case / "doc").mkdir()
+    status, error = run(capsys, ["plots", "sweeps", "--run", "commit 0123abc", "--band-check", "band_check.csv",
+                                 "--out", "doc"])
+    assert status == 0, error
+    text = (case / "doc" / "datasheet_model.rst").read_text()
+    assert "extracted transistors at tt and fast_hot from the recorded band check" in text
+    assert png_size(case / "doc" / "model_band.png") == (640, 400)
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "cannot read band_check.csv"),
+    (("corner,rf_ghz", "corner,rf"), "band_check.csv:2: no rf_ghz column"),
+    (("tt,64,31.5,3.7225", "tt,64,31.5,3.72x"), "band_check.csv:5: transistor_db '3.72x' is not a number"),
+    (("tt,60,29.5,5.0769,5.1769,0.1000,2.6044", "tt,60,29.5,5.0769,5.1769,0.1000"), "band_check.csv:4: 6 columns"),
+    (("tt,60,", "tt,57,"), "band_check.csv:4: tt at 57 GHz appears twice"),
+    (("fast_hot,57,28,2.5666", "fast_hot,57,28,nan"), "band_check.csv:7: transistor_db 'nan' is not finite"),
+])
+def test_plots_fail_on_a_bad_band_check(case, capsys, change, message):
+    path = case / "band_check.csv"
+    if change is None:
+        path.unlink()
+    else:
+        edit(path, *change)
+    (case / "doc").mkdir()
+    status, error = run(capsys, ["plots", "sweeps", "--run", "commit 0123abc", "--band-check", "band_check.csv",
+                                 "--out", "doc"])
     assert status != 0
     assert message in error
     assert list((case / "doc").iterdir()) == []

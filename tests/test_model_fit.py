@@ -37,11 +37,112 @@ def test_section_is_exact_at_its_centre():
 def test_drives_need_points_and_a_response():
     drive = model_fit.bandpass(LO_BAND, 1.0, 30e9, 2.0)
     with pytest.raises(FitError):
-        model_fit.fit_drives(LO_BAND[:3], drive[:3], drive[:3])
+        model_fit.fit_drives(LO_BAND[:2], drive[:2], drive[:2])
     broken = drive.copy()
     broken[4] = 0
     with pytest.raises(FitError):
         model_fit.fit_drives(LO_BAND, broken, drive)
+
+
+# drives while the quads convert
+
+def test_limited_drive_is_linear_below_and_flat_above_its_limit():
+    assert model_fit.limited_drive(0.01, 0.5) == pytest.approx(0.01, rel=1e-3)
+    assert model_fit.limited_drive(50.0, 0.5) == pytest.approx(4 / math.pi * 0.5, rel=1e-3)
+    assert model_fit.unlimited_drive(model_fit.limited_drive(0.8, 0.5), 0.5) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_unlimited_drive_fails_at_the_limiters_ceiling():
+    with pytest.raises(FitError, match="not below the limiter"):
+        model_fit.unlimited_drive(4 / math.pi * 0.5, 0.5)
+    with pytest.raises(FitError):
+        model_fit.unlimited_drive(-0.1, 0.5)
+
+
+def test_limiter_fit_gives_back_gain_and_limit():
+    port = np.array([0.16, 0.22, 0.45])
+    drive = [model_fit.limited_drive(1.6 * v, 0.7) for v in port]
+    result = model_fit.fit_limiter(port, drive)
+    assert result["gain"] == pytest.approx(1.6, rel=1e-3)
+    assert result["limit"] == pytest.approx(0.7, rel=1e-3)
+    # a doubled drive doubles the gain and the limit, which a fit of the level alone would miss
+    doubled = model_fit.fit_limiter(port, 2 * np.array(drive))
+    assert doubled["gain"] == pytest.approx(3.2, rel=1e-3)
+    assert doubled["limit"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_limiter_fit_needs_rising_levels_and_positive_drives():
+    with pytest.raises(FitError, match="at least 3"):
+        model_fit.fit_limiter([0.1, 0.2], [0.1, 0.2])
+    with pytest.raises(FitError, match="not rising"):
+        model_fit.fit_limiter([0.3, 0.2, 0.4], [0.1, 0.2, 0.3])
+    with pytest.raises(FitError, match="not positive"):
+        model_fit.fit_limiter([0.1, 0.2, 0.4], [0.1, 0.0, 0.3])
+
+
+def test_limiter_squares_the_switching_drive():
+    # a drive that the limiter squares switches harder than a sine of the same amplitude ahead of it
+    soft = model_fit.switching_coefficient(2.0, 2.0)
+    assert model_fit.switching_coefficient(2.0, 2.0, limit_i=1e3, limit_q=1e3) == pytest.approx(soft, rel=1e-6)
+    assert model_fit.switching_coefficient(2.0, 2.0, limit_i=0.5, limit_q=0.5) < soft
+
+
+def test_switching_fit_through_limiters_with_an_angle_a_level():
+    drive_i = np.array([0.25, 0.35, 0.7, 0.5, 0.45])
+    drive_q = np.array([0.27, 0.36, 0.6, 0.43, 0.47])
+    angles = np.array([92.0, 94.0, 99.0, 96.0, 107.0])
+    ratio = [0.9 * model_fit.switching_coefficient(a / 0.18, b / 0.18, c, 2.0 / 0.18, 0.7 / 0.18)
+             for a, b, c in zip(drive_i, drive_q, angles)]
+    result = model_fit.fit_switching(drive_i, drive_q, ratio, angles, 2.0, 0.7)
+    assert result["v_sw"] == pytest.approx(0.18, rel=1e-3)
+    assert result["g_sw"] == pytest.approx(0.9, rel=1e-3)
+    with pytest.raises(FitError, match="one drive of each quad a level"):
+        model_fit.fit_switching(drive_i[:4], drive_q, ratio, angles, 2.0, 0.7)
+
+
+CONVERTING = np.array([28.0e9, 29.5e9, 31.5e9])
+
+
+def converting_drives(frequency, sections, port):
+    drive_i = model_fit.bandpass(frequency, sections["a_i"], sections["f_i"], sections["q_i"])
+    drive_q = model_fit.bandpass(frequency, sections["a_q"], sections["f_q"], sections["q_q"])
+    return np.abs(drive_i), np.abs(drive_q), np.abs(np.angle(drive_i / drive_q, deg=True))
+
+
+def test_converting_drives_give_back_sections_that_fit():
+    sections = {"a_i": 2.4, "f_i": 24.0e9, "q_i": 2.5, "a_q": 2.5, "f_q": 36.0e9, "q_q": 1.8}
+    port = np.array([0.21, 0.2, 0.19])
+    drive_i, drive_q, angle = converting_drives(CONVERTING, sections, port)
+    result = model_fit.fit_converting_drives(CONVERTING, drive_i, drive_q, angle, port, 2.0, 0.7, 0.18)
+    assert result["i_fit_db"] < 0.01 and result["q_fit_db"] < 0.01
+    assert result["phase_fit_deg"] < 0.1 and result["coefficient_fit_db"] < 0.01
+    fitted = {name: result[name] for name in sections}
+    for frequency in (28.5e9, 30.5e9):
+        assert model_fit.drives_at(fitted, frequency)[0] == pytest.approx(model_fit.drives_at(sections, frequency)[0], rel=0.02)
+
+
+def test_converting_drives_hold_the_switching_coefficient_first():
+    # A Q drive that peaks in the band with hardly any phase turn is no second-order section,
+    # so the fit gives up some drive and angle to keep the product of the switches.
+    port = np.array([0.21, 0.2, 0.19])
+    drive_i = np.array([2.55, 2.45, 2.2])
+    drive_q = np.array([2.0, 2.45, 2.1])
+    angle = np.array([96.0, 97.0, 107.0])
+    result = model_fit.fit_converting_drives(CONVERTING, drive_i, drive_q, angle, port, 2.0, 0.7, 0.18)
+    assert result["coefficient_fit_db"] < 0.05
+    assert result["q_fit_db"] > 0.1
+
+
+def test_converting_drives_need_three_frequencies_and_whole_inputs():
+    port = np.array([0.21, 0.2, 0.19])
+    drive = np.array([2.5, 2.4, 2.2])
+    angle = np.array([96.0, 97.0, 107.0])
+    with pytest.raises(FitError, match="at least 3 frequencies"):
+        model_fit.fit_converting_drives(CONVERTING[:2], drive[:2], drive[:2], angle[:2], port[:2], 2.0, 0.7, 0.18)
+    with pytest.raises(FitError, match="a port amplitude a frequency"):
+        model_fit.fit_converting_drives(CONVERTING, drive, drive, angle, port[:2], 2.0, 0.7, 0.18)
+    with pytest.raises(FitError, match="not positive"):
+        model_fit.fit_converting_drives(CONVERTING, drive, -drive, angle, port, 2.0, 0.7, 0.18)
 
 
 # load tank
@@ -59,6 +160,15 @@ def test_tank_gives_back_its_resistance_centre_and_quality():
     assert result["r_o"] == pytest.approx(83.0, rel=1e-4)
     assert result["f_o"] == pytest.approx(62.6e9, rel=1e-5)
     assert result["q_o"] == pytest.approx(7.8, rel=1e-4)
+
+
+def test_tank_impedance_is_the_model_tank_beside_the_load():
+    for frequency in (57e9, 60e9, 64e9):
+        expected = side_impedance(np.array([frequency]), 83.0, 62.6e9, 7.8)[0]
+        assert model_fit.tank_impedance(frequency, 83.0, 62.6e9, 7.8) == pytest.approx(expected, rel=1e-9)
+    # at its centre the tank is its resistance alone beside the 50 ohm and 20 fF of the load
+    centre = model_fit.tank_impedance(62.6e9, 83.0, 62.6e9, 7.8, load_farad=0.0)
+    assert centre == pytest.approx(83.0 * 50.0 / 133.0, rel=1e-9)
 
 
 def test_tank_moves_with_its_centre():

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostmix import model_sim
+from ostmix import model_blocks, model_sim
 from ostmix.model_sim import ModelError, gain_ripple_db, lo_1db_dbm, model_card
-from ostmix.spectrum import amplitude_of_dbm
+from ostmix.spectrum import amplitude_of_dbm, read_record
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "model"
@@ -152,3 +152,44 @@ def test_broken_model_fails_the_run(tmp_path):
     broken.write_text("not a library\n")
     with pytest.raises(ModelError, match="ngspice failed"):
         model_sim.run_point(tmp_path / "run", HARD_SWITCHING, broken)
+
+
+# enable
+
+def supply_and_output(osdi, folder, en):
+    """Supply current and largest differential output of the hard-switching model with en on a node."""
+    deck = model_sim.deck_text(HARD_SWITCHING, str(osdi), 29.5e9, 0, -30, False)
+    assert "iref vcc ostmix_fit" in deck
+    deck = deck.replace("iref vcc ostmix_fit", f"iref {en} ostmix_fit")
+    deck = deck.replace(".save v(rf_p) v(rf_n)", ".save v(rf_p) v(rf_n) i(vsup)")
+    deck = deck.replace("wrdata rf_0.txt v(rf_p) v(rf_n)",
+                        "wrdata rf_0.txt v(rf_p) v(rf_n)\nmeas tran isup avg i(vsup) from=4n to=6n\nprint isup")
+    values = model_blocks.run(folder, "model", deck)
+    time, output = read_record(folder / "rf_0.txt")
+    return -values["isup"], float(np.max(np.abs(output[time > 2e-9])))
+
+
+def test_enable_low_stops_conversion_and_draws_the_standby_current(osdi, tmp_path):
+    on_current, on_output = supply_and_output(osdi, tmp_path / "on", "vcc")
+    off_current, off_output = supply_and_output(osdi, tmp_path / "off", "0")
+    assert on_output > 0.01
+    assert off_output < 1e-6
+    assert on_current - off_current == pytest.approx(HARD_SWITCHING["i_vcc"] - HARD_SWITCHING["i_off"], rel=1e-4)
+    # the rest of the supply current is the bench's 100 uA reference and its 1 Mohm shunt
+    reference = off_current - HARD_SWITCHING["i_off"]
+    assert 100e-6 < reference < 105e-6
+
+
+def test_enable_switches_at_half_the_supply(osdi, tmp_path):
+    params = HARD_SWITCHING
+    deck = model_sim.deck_text(params, str(osdi), 29.5e9, 0, -30, False)
+    half = model_sim.VDD / 2
+    currents = []
+    for name, level in (("below", half - 0.2), ("above", half + 0.2)):
+        text = deck.replace("iref vcc ostmix_fit", f"iref en ostmix_fit\nven en 0 {level:g}")
+        text = text.replace(".save v(rf_p) v(rf_n)", ".save v(rf_p) v(rf_n) i(vsup)")
+        text = text.replace("wrdata rf_0.txt v(rf_p) v(rf_n)",
+                            "wrdata rf_0.txt v(rf_p) v(rf_n)\nmeas tran isup avg i(vsup) from=4n to=6n\nprint isup")
+        currents.append(-model_blocks.run(tmp_path / name, "model", text)["isup"])
+    assert currents[0] < 1e-3
+    assert currents[1] > params["i_vcc"]
