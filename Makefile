@@ -162,7 +162,9 @@ rc-check: layout
 # corners in the same run for the model's parameters. 58 and 62 GHz are points that no fit
 # uses. A missing figure or a model error over 0.5 dB fails the target once the table is
 # printed, and doc/band_check.csv, which the datasheet's band plot reads, is written whenever
-# every figure is there.
+# every figure is there. The model run's exit status is not used, because signoff judges
+# model_agreement at fast_hot too, where the bench runs no transistors; ostmix.band_check
+# fails instead unless the bench printed its figures at each corner.
 BAND_CORNERS := tt,fast_hot
 BAND_FLO := 28e9,28.5e9,29.5e9,30.5e9,31.5e9
 band-check: layout model
@@ -171,8 +173,9 @@ band-check: layout model
 	signoff sim signoff/ostmix.toml conversion --corner $(BAND_CORNERS) --at flo=$(BAND_FLO) -j 3 \
 	  --out build/signoff/band-check > build/band_check.log || status=1; \
 	signoff sim signoff/ostmix.toml model --corner $(BAND_CORNERS) -j 1 \
-	  --out build/signoff/band-check-model > build/band_check_model.log || status=1; \
-	$(PYTHON) -m ostmix.band_check build/band_check.log --params build/signoff/band-check-model/spec/model \
+	  --out build/signoff/band-check-model > build/band_check_model.log; \
+	$(PYTHON) -m ostmix.band_check build/band_check.log --model-log build/band_check_model.log \
+	  --params build/signoff/band-check-model/spec/model \
 	  --osdi build/model/ostmix.osdi --runs build/band_check_model_runs --corners $(BAND_CORNERS) \
 	  --flo $(BAND_FLO) --limit 0.5 --csv doc/band_check.csv \
 	  --commit $$(git describe --always --dirty --abbrev=7) || status=1; \

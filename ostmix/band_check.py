@@ -32,6 +32,13 @@ def transistor_gains(figures, corners, frequencies):
     return gains
 
 
+def check_model_runs(figures, corners):
+    """Fail unless the model bench printed its figures at every corner."""
+    missing = [corner for corner in corners if "gain_db" not in figures.get(("model", corner), {}).get((), {})]
+    if missing:
+        raise TableError(f"the model bench printed no figures at {', '.join(missing)}")
+
+
 def model_gains(folder, corners, frequencies, osdi, runs_folder):
     """{(corner, fLO): model gain}, from the parameters that the model bench fitted at each corner."""
     gains = {}
@@ -102,6 +109,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m ostmix.band_check", description=__doc__)
     parser.add_argument("log", help="signoff sim log of the conversion bench at each fLO")
+    parser.add_argument("--model-log", required=True, help="signoff sim log of the model bench at the same corners")
     parser.add_argument("--params", required=True, help="folder that holds CORNER/model_params.json")
     parser.add_argument("--osdi", required=True, help="the compiled model")
     parser.add_argument("--runs", required=True, help="folder for the model's runs")
@@ -123,6 +131,11 @@ def main(argv=None):
         except OSError as error:
             raise TableError(f"cannot read {arguments.log}: {error.strerror}")
         transistors = transistor_gains(figures, corners, frequencies)
+        try:
+            with open(arguments.model_log) as handle:
+                check_model_runs(read_log(handle)[0], corners)
+        except OSError as error:
+            raise TableError(f"cannot read {arguments.model_log}: {error.strerror}")
         models = model_gains(arguments.params, corners, frequencies, arguments.osdi, arguments.runs)
     except (TableError, model_sim.ModelError, MeasurementError) as error:
         print(f"ostmix.band_check: {error}", file=sys.stderr)

@@ -73,7 +73,7 @@ def test_csv_names_its_maker_and_keeps_every_point():
 
 def run_main(capsys, monkeypatch, tmp_path, log, model=MODEL, extra=()):
     monkeypatch.setattr(band_check, "model_gains", lambda *arguments: dict(model))
-    status = band_check.main([str(log), "--params", "runs", "--osdi", "model.osdi", "--runs", str(tmp_path / "runs"),
+    status = band_check.main([str(log), "--model-log", str(CASES / "model.log"), "--params", "runs", "--osdi", "model.osdi", "--runs", str(tmp_path / "runs"),
                               "--corners", "tt,fast_hot", "--flo", "28e9,31.5e9", "--csv", str(tmp_path / "band.csv"),
                               "--commit", "0123abc", *extra])
     output = capsys.readouterr()
@@ -116,7 +116,28 @@ def test_missing_or_garbled_log_fails(capsys, monkeypatch, tmp_path, change, mes
 @pytest.mark.parametrize("flo", ["", "28e9,abc", "28e9,-1"])
 def test_garbled_frequencies_fail(capsys, monkeypatch, tmp_path, flo):
     monkeypatch.setattr(band_check, "model_gains", lambda *arguments: dict(MODEL))
-    status = band_check.main([str(CASES / "conversion.log"), "--params", "runs", "--osdi", "m.osdi", "--runs", str(tmp_path),
+    status = band_check.main([str(CASES / "conversion.log"), "--model-log", str(CASES / "model.log"), "--params", "runs", "--osdi", "m.osdi", "--runs", str(tmp_path),
                               "--corners", "tt", "--flo", flo])
     assert status == 1
     assert "--flo" in capsys.readouterr().err
+
+
+def test_model_bench_must_have_run_at_every_corner(capsys, monkeypatch, tmp_path):
+    log = tmp_path / "model.log"
+    log.write_text((CASES / "model.log").read_text().replace("model fast_hot: gain_db=3.6981, ", "model fast_hot: "))
+    monkeypatch.setattr(band_check, "model_gains", lambda *arguments: dict(MODEL))
+    status = band_check.main([str(CASES / "conversion.log"), "--model-log", str(log), "--params", "runs",
+                              "--osdi", "m.osdi", "--runs", str(tmp_path), "--corners", "tt,fast_hot",
+                              "--flo", "28e9,31.5e9"])
+    assert status == 1
+    assert "the model bench printed no figures at fast_hot" in capsys.readouterr().err
+
+
+def test_model_bench_that_stopped_fails(capsys, monkeypatch, tmp_path):
+    log = tmp_path / "model.log"
+    log.write_text("model tt: the command of bench model exited with 1: ostmix.model_bench: no tone\n")
+    monkeypatch.setattr(band_check, "model_gains", lambda *arguments: dict(MODEL))
+    status = band_check.main([str(CASES / "conversion.log"), "--model-log", str(log), "--params", "runs",
+                              "--osdi", "m.osdi", "--runs", str(tmp_path), "--corners", "tt", "--flo", "28e9"])
+    assert status == 1
+    assert "ostmix.band_check:" in capsys.readouterr().err
