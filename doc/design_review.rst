@@ -6,7 +6,8 @@ and the locked limits and by hand calculation. Each finding below gives the fail
 severity, the fix taken into the plan, the test or run that covers it and what that test or run
 shows now. DR11 came from a second reading of the plan and the limits, DR13 to DR21 from the
 review of the first circuit in transistors, DR22 to DR26 from the review of the drawn core,
-and DR27 to DR34 from the review of the work planned beyond the specification. Results are
+DR27 to DR34 from the review of the work planned beyond the specification, and DR41 from
+the review of the redrawn core. Results are
 from the schematic at the typical corner unless a corner is named, and from the extracted core
 from DR22 on. A run that has not been made yet says so.
 
@@ -327,9 +328,22 @@ from DR22 on. A run that has not been made yet says so.
        and understates their variation across 57 to 64 GHz (2.44 dB against 1.08 dB at
        fast_hot), so the band row has less margin than it shows.
      - serious
-     - Not done yet. The band shape is to be fitted from whole-mixer runs at the band edges.
-     - not run yet (``make band-check`` is planned)
-     - Open, listed in signoff/pending.
+     - The cause is the LO drive while the quads convert, not the load: the Q buffer's sink
+       limits the Q drive more at the top of the band, and the angle between the drives opens
+       from 96 to 107 degrees at fLO 31.5 GHz (tt), while the output tank keeps its shape at rest
+       within 0.13 dB (doc/failures.rst). Each of the model's LO sections ends in a drive limiter,
+       and the sections, limits and switching are fitted to the quad drives and conversion of
+       the mixer in place at LO -6, -3 and +3 dBm at 29.5 GHz and at LO 0 dBm at fLO 28.0 and
+       31.5 GHz, two whole-mixer runs more at each corner.
+     - ``make band-check``; the model bench prints band_edge_fit_db
+     - Met at commit 97fa30e (``make band-check``, model against extracted core, LO 0 dBm). The
+       model is within 0.36 dB of the transistors at 57, 58, 60, 62 and 64 GHz at tt and
+       fast_hot, worst at 57 GHz at fast_hot (2.93 against 2.57 dB). Across the five points
+       the transistors vary 1.36 dB (tt) and 1.01 dB (fast_hot), and the model 1.44 and 0.77 dB.
+       At slow_cold the transistors give 6.36, 5.97 and 3.76 dB at 57, 60 and 64 GHz (conversion
+       bench, commit 97fa30e, outside the band check) and the model 6.45, 6.01 and 3.84 dB, so
+       band_flatness there is 2.67 dB against the specification's 3 dB, where the model fitted
+       at rest gave 1.30 dB.
    * - DR26
      - The Q follower peaks at 1.604 V at LO +5 dBm (slow_cold, 3.6 V, IF -20 dBm), about
        55 mV per dB of LO above +3 dBm.
@@ -409,9 +423,13 @@ from DR22 on. A run that has not been made yet says so.
    * - DR33
      - A band fit checked only at the points it was fitted on is circular.
      - minor
-     - Not done yet. The band check is to add 58 and 62 GHz, which no fit uses.
-     - not run yet (``make band-check`` is planned)
-     - Open, listed in signoff/pending.
+     - The band check adds 58 and 62 GHz, which no fit uses. The two runs in place at the band
+       edges are counted against the CI time.
+     - ``make band-check``
+     - Met at commit 97fa30e. The model error is +0.22 and -0.02 dB at 58 and 62 GHz at tt, and
+       +0.32 and +0.09 dB at fast_hot (model against extracted core). The model bench takes
+       74, 71 and 80 s of wall time at tt, slow_cold and fast_hot against 69, 44 and 48 s
+       before, each run alone on the same machine.
    * - DR34
      - DR24's estimate put the couplings' bottom plates on the quad bases, while a drawn
        buffer puts them on the follower side; 20 fF moved on a 116 to 146 fF base detunes the
@@ -423,3 +441,14 @@ from DR22 on. A run that has not been made yet says so.
      - Met. The base coils are 300p (I) and 400p (Q) for the redrawn core's base wiring and
        the plates. The quads see 490 mV (I) and 478 mV (Q) at LO 0 dBm at tt (``make
        lo-swing``).
+   * - DR41
+     - The spectrum benches wrote an LO of 29.5 GHz whatever LO they ran at, so a run at
+       ``--at flo=28e9`` read the wrong bins or failed as unsettled.
+     - moderate
+     - The conversion, compression, leakage and p1db decks write the simulated fLO
+       (``.csparam lo_hz={flo}``). The band check also judges the LO -3 dBm gain at each band
+       point.
+     - ``make band-check`` (conversion bench at fLO 28.0 to 31.5 GHz, LO 0 and -3 dBm)
+     - Met at commit 97fa30e. The conversion bench settles at fLO 28 GHz (4.74 dB at tt,
+       extracted core). At LO -3 dBm the lowest gain over the band is 1.23 dB at 64 GHz at tt
+       and 0.42 dB at 57 GHz at fast_hot, above the project's 0 dB.

@@ -420,3 +420,45 @@ alone, so a run at LO -3 dBm overwrote the 0 dBm figures of the same corner with
 now keeps each run's settings apart, and a column can name one (``conversion.gain_db@plo_dbm=-3``).
 The rc-check's reader had the same fault and reads only the run at the operating point.
 
+
+Model across the band
+---------------------
+
+The spectrum benches wrote ``f_lo 29.5e9`` into stimulus.txt whatever LO they ran at, so a
+conversion run at ``--at flo=28e9`` read its bins 3 GHz off and failed as unsettled. Each of the
+conversion, compression, leakage and p1db decks now hands the simulated fLO to its post script
+through ``.csparam lo_hz={flo}``. At tt with LO 0 dBm the extracted core then gives 4.74 dB at
+57 GHz, 5.08 dB at 60 GHz and 3.72 dB at 64 GHz (commit 8fa28e0), while the model fitted as it
+stood gave 5.23, 5.33 and 4.55 dB.
+
+We looked for the cause in a diagnostic run of the whole mixer at fLO 28.0, 29.5 and 31.5 GHz
+at tt and fast_hot, with ammeters between the core and the load and six small test currents
+(50 uA) injected at the outputs on bins that no mixing product reaches (the deck was kept in
+build/ and not in the project). Its findings:
+
+- The output tank while the quads switch is 0.11 to 0.34 dB above the tank at rest, and its
+  shape across the band differs by at most 0.13 dB. The load fitted at rest is not the cause.
+- The collector current at the USB follows the product of two tanh switches driven with the
+  drives measured in the same run to within 0.1 dB at tt (0.13 dB at 64 GHz at fast_hot).
+- The drives while switching are not the drives at rest. At tt the Q drive is 426, 474 and
+  433 mV at fLO 28.0, 29.5 and 31.5 GHz, where the sections fitted at rest give 468, 515 and
+  580 mV, and the angle between the drives is 96.4, 96.4 and 107.1 degrees against 87.8, 91.5
+  and 92.1. The Q buffer's 1.4 mA sink limits the drive, more so at the top of the band, and the
+  I drive is 6% above its value at rest.
+
+So the cause is the LO drive while the quads convert. Two forms that keep each section linear
+failed to fit it. A memoryless limiter behind each section, with the sections fitted to the
+drives measured in place at the band edges and at 29.5 GHz, left 0.47 dB rms on the Q drive and
+0.71 dB of conversion error at a band edge, because the Q drive peaks inside the band with
+hardly any phase turn and the angle at fast_hot is lowest in mid-band (106.7, 103.5 and 107.7
+degrees), which no pair of second-order sections gives. A slew-rate limit behind the sections
+fitted at rest missed the Q drive by 0.62 dB rms and turned the angle the wrong way. The model
+keeps the limiters and fits its sections to the drives in place with the product of the two
+switches held first (within 0.01 dB at each fitted frequency), which leaves the drives
+themselves 0.2 to 0.7 dB rms and the angle 9 to 13 degrees rms from the measured ones. The
+switching fit takes the band-edge runs too, since they are at LO 0 dBm, where the three levels
+at 29.5 GHz alone left the model 0.17 dB (tt) and 0.25 dB (fast_hot) high at 60 GHz.
+
+The first band-edge runs stopped in the fit: at fLO 28 GHz twenty LO periods are not a whole
+number of 0.5 ps steps, so the record held 42.013 cycles of the USB. The runs in place now
+step at 1/(64 fLO).
