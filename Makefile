@@ -134,12 +134,12 @@ stress-lo: layout
 # table is printed, and the CSV is written unless a figure is missing
 LO_RANGE_CORNERS := tt,slow_cold,fast_hot
 LO_RANGE_LEVELS := -3,0,3
-LO_RANGE_COLUMNS := conversion.gain_db:conversion_gain,compression_lo.gain_delta_db:compression,stress.vce_peak_v@vdd=3.6:vce_peak,leakage.p2lo_dbm:lo_leakage,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vcb_min_q_v
+LO_RANGE_COLUMNS := conversion.gain_db:conversion_gain,compression.gain_delta_db:compression,stress.vce_peak_v@vdd=3.6:vce_peak,leakage.p2lo_dbm:lo_leakage,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vcb_min_q_v
 lo-range: layout
 	mkdir -p build
 	commit=$$(git describe --always --dirty --abbrev=7); \
 	status=0; \
-	signoff sim benches/design.toml conversion compression_lo leakage --corner $(LO_RANGE_CORNERS) --samples 0 \
+	signoff sim benches/design.toml conversion compression leakage --corner $(LO_RANGE_CORNERS) --samples 0 \
 	  --at plo_dbm=$(LO_RANGE_LEVELS) -j 3 --out build/signoff/lo-range > build/lo_range.log \
 	  || { status=1; echo "lo-range: signoff sim failed, see build/lo_range.log" >&2; }; \
 	signoff sim signoff/ostmix.toml stress --corner $(LO_RANGE_CORNERS) --at vdd=3.6 --at plo_dbm=$(LO_RANGE_LEVELS) \

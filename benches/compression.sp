@@ -2,6 +2,7 @@
 .include harness.sp
 .option method=gear reltol=1e-4
 .csparam lo_hz={flo}
+.csparam lo_dbm={plo_dbm}
 .save v(rf_p) v(rf_n)
 
 .control

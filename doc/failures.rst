@@ -444,9 +444,9 @@ Compression bench refused at another LO level
 "the deck of bench compression never uses {plo_dbm}". The compression deck reaches the LO level
 only through the bench sources, inside ``pow(10, plo_dbm/10)``, and signoff's check of the deck
 does not read the name there. The leakage deck had the same fault and names the level in a
-.csparam. For the LO range run (``make lo-range``) benches/compression_lo.sp names the level and
-includes the compression deck unchanged, so that the two cannot drift apart. Once the
-compression deck names plo_dbm itself, the wrapper can go.
+.csparam. The LO range run of commit 97e0888 used a small wrapper deck that named the level and included
+the compression deck unchanged. The compression deck now names plo_dbm in a .csparam itself,
+and the wrapper is gone.
 
 
 Model across the band

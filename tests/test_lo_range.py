@@ -6,7 +6,7 @@ import pytest
 from ostmix.lo_range import main
 
 CASES = Path(__file__).parent / "cases" / "lo_range"
-COLUMNS = ("conversion.gain_db:conversion_gain,compression_lo.gain_delta_db:compression,"
+COLUMNS = ("conversion.gain_db:conversion_gain,compression.gain_delta_db:compression,"
            "stress.vce_peak_v@vdd=3.6:vce_peak,leakage.p2lo_dbm:lo_leakage,"
            "conversion.swing_i_mv,conversion.swing_q_mv,conversion.vcb_min_q_v")
 HEADER = "| corner | LO dBm | gain_db | gain_delta_db | vce_peak_v | p2lo_dbm | swing_i_mv | swing_q_mv | vcb_min_q_v |"
@@ -112,7 +112,7 @@ def test_stress_at_the_nominal_supply_is_not_taken(case, capsys):
 
 @pytest.mark.parametrize("change, columns, message", [
     (("mixer.log", "gain_db=2.6012", "gain_db=2.6x"), COLUMNS, "is not a number"),
-    (("mixer.log", "compression_lo tt plo_dbm=3.0:", "compression_lo tt plo_dbm=3.0;"), COLUMNS, "cannot read"),
+    (("mixer.log", "compression tt plo_dbm=3.0:", "compression tt plo_dbm=3.0;"), COLUMNS, "cannot read"),
     (("stress.log", "plo_dbm=3.0 vdd=3.6: lo_dbm=3,", "plo_dbm=3.0 vdd=3.6: lo_dbm=0,"), COLUMNS,
      "the bench printed lo_dbm=0"),
     (None, COLUMNS.replace("@vdd=3.6", ""), "row vce_peak is judged at vdd=3.6"),
