@@ -17,11 +17,12 @@ xmpd nbias en_b gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 ad=3.8p as=6.8p pd=20.76
 * 24 inner sources 0.38 um wide and two outer sources 0.34 um wide.
 xmsw gnd_sw en gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=50 ad=190p as=196p pd=1019u ps=1059.6u
 
-* IF tap pull-up, 100u/0.45u
+* IF tap pull-up, 100u/1u
 * When en falls, the Q tap reaches vcc within a few ns, but the IF tap would follow through its
 * 40 pF of IF coupling for half a microsecond. The IF-pair collectors rise with the Q tap while
-* the emitters wait for the IF tap, which gave 1.70 V of Vce at fast_hot and 3.6 V. About 50 ohm
-* (46 to 65 ohm over the corners) lifts the tap within a few ns. It is off while en is high.
+* the emitters wait for the IF tap, which gave 1.70 V of Vce at fast_hot and 3.6 V. A few tens of
+* ohms lifts the tap within a few ns. While en is high its gate sits a bond-wire drop above its
+* source, so at 0.45 um it still leaked into the tap at fast_hot; 1 um keeps it off.
 * Ten fingers of 10 um: five inner drains, four inner and two outer sources.
-xmpre bif en vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+xmpre bif en vcc vcc sg13_hv_pmos w=100u l=1u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
 .ends ostmix_enable

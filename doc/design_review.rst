@@ -6,8 +6,9 @@ and the locked limits and by hand calculation. Each finding below gives the fail
 severity, the fix taken into the plan, the test or run that covers it and what that test or run
 shows now. DR11 came from a second reading of the plan and the limits, DR13 to DR21 from the
 review of the first circuit in transistors, DR22 to DR26 from the review of the drawn core,
-DR27 to DR34 from the review of the work planned beyond the specification, and DR41 from
-the review of the redrawn core. Results are
+DR27 to DR34 from the review of the work planned beyond the specification, DR35 to DR39, DR44 and
+DR45 from the review of the LO limiting amplifiers, DR40 to DR43 from the review of the redrawn
+core, and DR46 to DR49 from the review of the down-conversion companion. Results are
 from the schematic at the typical corner unless a corner is named, and from the extracted core
 from DR22 on. A run that has not been made yet says so.
 
@@ -457,6 +458,50 @@ from DR22 on. A run that has not been made yet says so.
      - Met. The base coils are 300p (I) and 400p (Q) for the redrawn core's base wiring and
        the plates. The quads see 490 mV (I) and 478 mV (Q) at LO 0 dBm at tt (``make
        lo-swing``).
+   * - DR35
+     - A limiter with 8 dB of small-signal gain is not limiting: at LO -3 dBm it would give about
+       0.68 of its +8 dBm drive, and about 990 mV of I drive at +8 dBm.
+     - serious
+     - An undegenerated pair as a current switch (ostmix_loamp), held to a drive at -3 dBm of at
+       least 97% of the drive at +8 dBm.
+     - conversion bench at LO -3, +5 and +8 dBm; lo_power_1db
+     - Not built yet, listed in signoff/pending.
+   * - DR36
+     - The saturated drive left no margin for stress and leakage at +8 dBm (Q quad about
+       1.51 V at fast_hot, 3.6 V).
+     - serious
+     - The level set about 1 dB under today's +3 dBm drive, every npn in the +8 dBm stress list.
+     - stress at LO +8 dBm; ``make leakage-64`` at LO 0 and +5 dBm
+     - Not built yet, listed in signoff/pending.
+   * - DR37
+     - The model's switching fit rests on one point behind a limiter.
+     - serious
+     - Switching fitted from the core at set drives, the limiter from LO -12 to +8 dBm.
+     - model bench fit figures; a transistor LO sweep at tt
+     - Not built yet, listed in signoff/pending.
+   * - DR38
+     - A power-down of ostmix would stop the companion's LO, and both quad sets double the
+       follower current.
+     - serious
+     - The LO chain's enable and power share are decided in the companion's plan; until then en
+       gates the whole chain, as it does now.
+     - the companion's review
+     - Open until the companion is planned in detail, listed in signoff/pending. en turns off
+       the whole LO chain today (standby bench).
+   * - DR39
+     - A limiter tail mirrored from the fixed iref follows the rppd sheet (1.6 to 1.9 dB of
+       drive spread).
+     - serious
+     - The tail from a voltage across rppd in the same cell.
+     - conversion bench at the corners and crossings
+     - Not built yet, listed in signoff/pending.
+   * - DR40
+     - ``make rc-check`` sees half the wiring, since the resistive extraction ties every npn
+       terminal to its label; with the npn-side figures added the loss is -0.50 dB, not -0.25 dB.
+     - serious
+     - Gate m and c on their one-device figures; add the npn-side wire figures to the check.
+     - ``make rc-check``; the layout table
+     - Not built yet, listed in signoff/pending.
    * - DR41
      - The spectrum benches wrote an LO of 29.5 GHz whatever LO they ran at, so a run at
        ``--at flo=28e9`` read the wrong bins or failed as unsettled.
@@ -468,3 +513,56 @@ from DR22 on. A run that has not been made yet says so.
      - Met at commit 97fa30e. The conversion bench settles at fLO 28 GHz (4.74 dB at tt,
        extracted core). At LO -3 dBm the lowest gain over the band is 1.23 dB at 64 GHz at tt
        and 0.42 dB at 57 GHz at fast_hot, above the project's 0 dB.
+   * - DR42
+     - At LO +5 dBm the Q-base bias still drifts 9 to 13 mV/ns at 8 ns, and the Q quad's peak
+       Vce is 20 to 37 mV higher at 24 ns.
+     - moderate
+     - Faster settling of the couplings' bias, and a drift row at LO 0 and +8 dBm.
+     - conversion and stress benches; one 24 ns run
+     - Not built yet, listed in signoff/pending.
+   * - DR43
+     - The m and c budgets show the figure with both Q devices on; c's one-device 0.516 ohm is
+       listed nowhere; a comment in ostmix_lobuf gives the Q sink's Vds wrongly.
+     - minor
+     - One-device figures in the table and the pending list; the comment corrected.
+     - the layout table; reading
+     - Not built yet, listed in signoff/pending.
+   * - DR44
+     - Limiter inputs wired straight to the hybrid would forward-bias the base-collector
+       junction by 0.56 to 1.0 V.
+     - serious
+     - Inputs coupled through capacitors to a tap that follows vcc one for one.
+     - conversion at +8 dBm, slow_cold, 3.0 V; stress at +8 dBm
+     - Not built yet, listed in signoff/pending.
+   * - DR45
+     - A resistor load to vcc centres the limiter's outputs 0.38 V under vcc and takes the I
+       follower to about 1.62 V.
+     - serious
+     - A coil across the outputs carries the DC, with a shunt rppd setting the level.
+     - conversion bench; stress bench
+     - Not built yet, listed in signoff/pending.
+   * - DR46
+     - The companion's RF pair at 3 mA a side cannot give 0 dBm of IIP3 with gain.
+     - serious
+     - The RF stage sized from the IIP3 row (about 4.6 mA a side).
+     - the companion's two-tone bench
+     - Not built yet, listed in signoff/pending.
+   * - DR47
+     - A resistive IF load leaves the companion's stack short at slow_cold and 3.0 V.
+     - serious
+     - PMOS current-source loads with a common-mode loop.
+     - the companion's conversion and loop benches
+     - Not built yet, listed in signoff/pending.
+   * - DR48
+     - The LO chain's bias is made inside the transmit core, so the receive mode has no LO
+       with the transmit core off.
+     - serious
+     - A bias cell outside both cores with three gated branches.
+     - the companion's mode benches
+     - Not built yet, listed in signoff/pending.
+   * - DR49
+     - A mode-change bench with the LO on for 1 us would take about 2 hours a run.
+     - serious
+     - Bias followed at a coarse step, then a short conversion, as the wake-up bench does here.
+     - the companion's mode bench; the CI time
+     - Not built yet, listed in signoff/pending.
