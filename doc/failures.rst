@@ -490,3 +490,19 @@ at 29.5 GHz alone left the model 0.17 dB (tt) and 0.25 dB (fast_hot) high at 60 
 The first band-edge runs stopped in the fit: at fLO 28 GHz twenty LO periods are not a whole
 number of 0.5 ps steps, so the record held 42.013 cycles of the USB. The runs in place now
 step at 1/(64 fLO).
+
+
+Every transient 2.3 times slower at fast_hot
+--------------------------------------------
+
+With the first enable cell the whole mixer's sign-off took 1806 s, against about 900 s before.
+Every transient at fast_hot ran 2.2 to 2.3 times longer (the conversion bench 223 s against 102 s
+on the circuit without the enable, same gain within 0.02 dB), while tt and slow_cold were
+unchanged, and the P1dB bench at fast_hot alone took 1209 s. Replacing any one of the enable's
+three devices by a resistor brought the run back to 80 to 88 s, so no single device was the
+cause. The IF-tap pull-up, though, leaked into the tap while en was high at fast_hot: its gate
+sits only a bond-wire drop above its source, and without it the gain moved by 0.014 dB. Its gate
+was lengthened from 0.45 to 1 um, which keeps it off and brought the conversion bench at fast_hot
+to 67 s and the sign-off to 867 s. The pull-up still holds every npn under 1.22 V on entering
+standby. The cause of the slow steps themselves was not found, so a later change to the enable
+should be timed at fast_hot again.

@@ -9,8 +9,8 @@ switched at twice the LO rate. A lumped LC hybrid makes the four LO phases, two 
 buffers drive the quads, and a resistor-diode ladder splits any change of the 3.0 to 3.6 V
 supply equally over the three npn levels. The core is drawn by a script from the kit's cells,
 and every figure below is simulated with that layout extracted in place of the core's schematic.
-ostmix has no logic. Bias comes from the reference current, and no register, mode or trim is
-specified, so there is no logic bench or digital flow.
+One pin, en, powers the whole mixer down (see Power-down). ostmix has no register or trim, and
+its enable is one inverter and three switches, so there is no logic bench or digital flow.
 
 ```
                     +---------------+  I+/I-  +-------------+ cmim, base coil
@@ -27,6 +27,11 @@ specified, so there is no logic bench or digital flow.
                 +------------------------------------v---+
  vcc ---------->| ostmix_ladder: taps at 2/3, 1/3 and 0   |--> I, Q and IF bases, follower bias
                 +-----------------------------------------+
+                       ^ ground return      ^ nbias, IF tap
+                +------------------------------------------+
+ en ----------->| ostmix_enable: ladder ground switch,       |
+                | mirror pull-down, IF-tap pull-up           |
+                +------------------------------------------+
 ```
 
 ## Results
@@ -34,66 +39,137 @@ specified, so there is no logic bench or digital flow.
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-the clean-clone CI run of `signoff run signoff/ostmix.toml` at commit 78f4191, which ran the
+`make signoff` (both configurations) at commit 28d7161 in the working tree, which ran the
 core's extracted netlist in every bench. signoff's own table calls them "met on the schematic"
-because the other five cells have no layout. The gain is transducer gain into the PA-driver
-model, at IF -30 dBm and LO 0 dBm.
+because the other six cells have no layout. The gain is transducer gain into the PA-driver
+model, at IF -30 dBm and LO 0 dBm, with en high.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion gain, 60 GHz USB | at least 0 dB | 5.08 dB | 5.97 dB | 3.51 dB |
+| conversion gain, 60 GHz USB | at least 0 dB | 5.09 dB | 5.97 dB | 3.52 dB |
 | supply power | at most 120 mW at tt | 86.4 mW | | |
 | gain change, IF -30 to -20 dBm | at most 1 dB | 0.24 dB | 0.33 dB | 0.20 dB |
-| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.387 V | 1.346 V | 1.398 V |
+| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.387 V | 1.346 V | 1.397 V |
 | 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -51.6 dBm | | |
 | LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 5.9e-5 mV | 8.1e-5 mV | 3.7e-5 mV |
 | output P1dB (stretch) | at least -14 dBm | -11.4 dBm | -11.4 dBm | -11.8 dBm |
-| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.82 dB | 1.30 dB | 0.45 dB |
-| model against extracted transistors, conversion gain | within 1 dB at tt | 0.25 dB | | |
-| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.85 dBm, not met | +2.48 dBm, not met | +3.16 dBm, not met |
-| conversion gain at LO -3 dBm (project row) | at least 0 dB | 2.60 dB | 3.51 dB | 1.14 dB |
-| peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.451 V | |
+| gain variation 57 to 64 GHz (model) | at most 3 dB | 1.51 dB | 2.68 dB | 0.80 dB |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.11 dB | | |
+| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +3.22 dBm, not met | +2.55 dBm, not met | +3.70 dBm, not met |
+| conversion gain at LO -3 dBm (project row) | at least 0 dB | 2.59 dB | 3.50 dB | 1.13 dB |
+| peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.450 V | |
+| conversion gain, model (project row) | at least 0 dB | 5.20 dB | 6.03 dB | 3.71 dB |
+| standby current into vcc, en low (project row) | at most 10 uA | 0.023 uA | 0.018 uA | 0.052 uA |
+| peak Vce of every npn from en falling, 3.6 V (project row) | at most 1.5 V | 1.206 V | 1.217 V | 1.191 V |
+| wake-up to every bias node within 10 mV (project row) | at most 1 us | 0.434 us | 0.502 us | 0.367 us |
+| peak Vce of every npn while waking, 3.6 V (project row) | at most 1.5 V | 1.396 V | 1.259 V | 1.379 V |
+| conversion gain from the woken state (project row) | at least 0 dB | 5.09 dB | 5.96 dB | 3.52 dB |
 
-The last two rows are the project's own (signoff/ostmix.toml), not the specification's. The
+The rows marked as the project's are in signoff/ostmix.toml, not the specification's. The
 2fLO row holds 8 fixed-seed samples in CI. Those 8 draws say little on their own, so the row's
-margin is read from 64 samples (`make leakage-64`, extracted core): the worst of 64 is -42.40 dBm at
-LO 0 dBm and -39.01 dBm at LO +3 dBm.
+margin is read from 64 samples (`make leakage-64`, extracted core, commit a258a5f, before the
+enable cell, which was placed last so that every earlier draw keeps its value): the worst of 64
+is -42.40 dBm at LO 0 dBm and -39.01 dBm at LO +3 dBm.
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
-5.08 dB, 5.97 dB and 3.51 dB at tt, slow_cold and fast_hot. That configuration ends in SIGNOFF PASS, and so does the whole mixer's. The stretch row lo_power_1db is not met
-at any corner and gates nothing, and signoff/pending lists it with its cause, with the other
-open items. doc/datasheet.rst gives every row at every corner with its source.
+5.09 dB, 5.97 dB and 3.52 dB at tt, slow_cold and fast_hot. That configuration ends in SIGNOFF
+PASS. The whole mixer's ends in SIGNOFF OPEN, because one planted fault is a listed miss: the
+I tank coil entered as 30p no longer fails model_agreement, since the model that is now fitted
+at the band edges follows even that circuit to within 0.995 dB. The same patch is caught by the
+model's gain row (see Running). Every spec row of both configurations is met. The stretch row
+lo_power_1db is not met at any corner and gates nothing. signoff/pending lists both, with the
+other open items, and doc/datasheet.rst gives every row at every corner with its source.
+
+## Power-down
+
+With en low, a pull-down holds the mirror reference (nbias) near 7 mV, which stops the tail
+sinks, the follower sinks and the ladder's mirrored current, and a 1000 um switch opens the
+ladder at its ground end. The taps then rise to vcc with the collectors, and no npn is left
+with a large Vce. Opening the ladder at its vcc end instead would leave the I quad and the
+followers with most of the supply across them, which the planted fault
+tests/faults/ladder_switched_at_vcc.patch shows (2.19 V at fast_hot, 3.6 V). A pull-up lifts
+the IF bias tap with the other taps on the way into standby, because the slow IF tap alone
+took the IF pair to 1.70 V. The 100 uA reference keeps running and returns to gnd through the
+iref pin, so the standby current in the table above is the current into the vcc pin alone.
+
+On waking, the IF bias tap sets the time, as it falls from vcc through 1.93 kohm into the 40 pF
+of IF coupling (0.37 to 0.50 us over the corners, half the 1 us limit); the mirror is back in
+about 0.22 us. The wake-up bench follows 13 bias nodes at a 2 ns step with the LO off, then
+holds the slow nodes at their values at the moment of waking and runs the conversion bench's
+8 ns from there, which gives the last row of the table. The standby bench takes about 10 s a
+run and the wake-up bench 75 to 200 s. doc/datasheet.rst describes both benches. The model's
+standby current (i_off) comes from an operating point with en low, 0.7 nA at tt and 28 nA at
+fast_hot. The standby bench reads 23 and 52 nA there, as an average over 3.6 to 4 us of a transient
+rather than an operating point. Both are far under the 10 uA row.
 
 ## Model
 
 model/ostmix.va is a continuous-time Verilog-A model of the whole mixer, with the same ports as
 the ostmix subcircuit, compiled by OpenVAF (`make model`). The IF port drives a tanh
-transconductor, two second-order sections make the I and Q drives from the LO port, the product
-of two tanh switches on those drives converts the IF current, and the converted current flows
-into a parallel tank at each output. The transconductor's offset gives the 2fLO leakage.
+transconductor, two second-order sections make the I and Q drives from the LO port, each drive
+passes a limiter (l tanh(v/l)), the product of two tanh switches on those drives converts the IF
+current, and the converted current flows into a parallel tank at each output. The
+transconductor's offset gives the 2fLO leakage. With en under half the supply the model
+converts nothing and draws its standby current.
 
 The model bench (`python3 -m ostmix.model_bench`, run by signoff at each corner) fits every
 parameter from transistor runs of the same cells in the same run:
 
 | block run | parameters |
 |---|---|
-| AC of the whole mixer at rest: LO port to both quad drives, 28 to 32 GHz | r_lo, c_lo, and gain, centre and Q of the I and Q sections, fitted on both magnitudes and on the angle between the drives |
+| AC of the whole mixer at rest: LO port impedance at 29.5 GHz | r_lo, c_lo |
 | same run: collector current to the output, 57 to 64 GHz, with the PA-driver load taken off | r_o, f_o, q_o of each output's tank |
 | same run: IF port and IF-pair bases at 1 GHz; operating point | r_if, c_if, a_if; i_vcc, r_iref |
 | IF pair with both quads steered: AC at 1 GHz, and 1 GHz transients at IF -30 to -5 dBm | gm_if, v_c |
-| the whole mixer in place at LO -6, -3 and +3 dBm, IF -30 dBm at a tenth of fLO | v_sw, g_sw |
+| the whole mixer in place, IF -30 dBm at a tenth of fLO: LO -6, -3 and +3 dBm at fLO 29.5 GHz, and LO 0 dBm at fLO 28.0 and 31.5 GHz (the band edges); both quad drives and the USB of each run | gain, centre and Q of the I and Q sections, the limits l_i and l_q, v_sw, g_sw |
+| operating point of the whole mixer with en low | i_off |
+
+Earlier the band shape came from the output tanks fitted at rest, and the
+model read +1.14 dB high at 57 GHz at tt in a review run. Runs with ammeters at the core's
+outputs and small test tones on the loads showed that the tank keeps its shape within 0.13 dB
+while the quads switch. The error was in the drives: while the quads convert, the Q buffer's
+1.4 mA sink limits the Q drive more at the top of the band (426, 474 and 433 mV at fLO 28.0,
+29.5 and 31.5 GHz at tt, where the sections fitted at rest gave 468, 515 and 580 mV), and the
+angle between the drives opens from 96 to 107 degrees. So the sections and the switching are
+now fitted to the mixer in place at the band edges, and each drive ends in a limiter. The
+sections are fitted so that the product of the two switches matches across the band, and they
+miss the drives themselves by up to 1.5 dB (the Q drive at slow_cold), which the bench prints as
+drive_i_fit_db, drive_q_fit_db and drive_phase_fit_deg.
 
 It then simulates the model between the bench sources (benches/sources.sp) for the gain at the
 operating point, the RF band from 57 to 64 GHz (LO 28.0 to 31.5 GHz) and the LO sweep from
 -12 to +10 dBm, and at tt it runs the conversion bench on the transistors for model_agreement.
-Note that 0 dBm is not one of the fitted LO levels, so the agreement is a check of the
-composition and not of a fitted point. The bench also prints how well each block was fitted
-(lo_i_fit_db, lo_q_fit_db, lo_phase_fit_deg, load_fit_db, compression_fit_db,
-switching_fit_db). The switching fit is the weak one: the quads' conversion keeps rising with
-the LO drive faster than two tanh switches do, and the model's LO sweep above +3 dBm is an
-extrapolation. The model knows no compression on the output side, and it holds with the 100 ohm
-PA-driver load it was fitted with. doc/failures.rst tells how the fit came to be as it is.
+Note that LO 0 dBm at fLO 29.5 GHz is not one of the fitted runs, so the agreement is a check of
+the composition and not of a fitted point. Above LO +3 dBm the LO sweep is an extrapolation. The
+model knows no compression on the output side, and it holds with the 100 ohm PA-driver load it
+was fitted with. doc/failures.rst tells how the fit came to be as it is.
+
+`make band-check` sets the model beside the extracted transistors (conversion bench) at five
+points of the band, at tt and fast_hot, LO 0 dBm and IF -30 dBm. 58 and 62 GHz are points that
+no fit uses. It fails on an error over 0.5 dB. It was run at commit 97fa30e, which has the model
+of this README and the circuit before the power-down mode (the enable moves the gain by 0.01 dB
+at tt), and wrote doc/band_check.csv, whose transistor points the datasheet's band plot draws.
+The last column is the transistors' gain at LO -3 dBm at the same point.
+
+| corner | RF | fLO | transistors | model | error | transistors at LO -3 dBm |
+|---|---|---|---|---|---|---|
+| tt | 57 GHz | 28.0 GHz | 4.74 dB | 4.98 dB | +0.25 dB | 2.40 dB |
+| tt | 58 GHz | 28.5 GHz | 4.99 dB | 5.21 dB | +0.22 dB | 2.58 dB |
+| tt | 60 GHz | 29.5 GHz | 5.08 dB | 5.18 dB | +0.11 dB | 2.60 dB |
+| tt | 62 GHz | 30.5 GHz | 4.67 dB | 4.65 dB | -0.02 dB | 2.12 dB |
+| tt | 64 GHz | 31.5 GHz | 3.72 dB | 3.77 dB | +0.05 dB | 1.23 dB |
+| fast_hot | 57 GHz | 28.0 GHz | 2.57 dB | 2.93 dB | +0.36 dB | 0.42 dB |
+| fast_hot | 58 GHz | 28.5 GHz | 2.98 dB | 3.30 dB | +0.32 dB | 0.75 dB |
+| fast_hot | 60 GHz | 29.5 GHz | 3.51 dB | 3.70 dB | +0.19 dB | 1.14 dB |
+| fast_hot | 62 GHz | 30.5 GHz | 3.58 dB | 3.67 dB | +0.09 dB | 1.15 dB |
+| fast_hot | 64 GHz | 31.5 GHz | 3.20 dB | 3.28 dB | +0.08 dB | 0.75 dB |
+
+The transistors vary 1.36 dB across the band at tt and 1.02 dB at fast_hot. At slow_cold, which
+the check does not run, conversion runs made while the fit was developed (commit 8fa28e0) give
+6.36, 5.97 and 3.76 dB at 57, 60 and 64 GHz, a 2.60 dB spread, and the model's band_flatness of 2.68 dB follows them, so the
+3 dB row has only about 0.3 dB of margin there. The lowest gain at LO -3 dBm in the band is
+0.42 dB, at 57 GHz at fast_hot.
 
 The block decks are in ostmix/model_blocks.py, the fits in ostmix/model_fit.py (tested on
 synthetic responses of known centre, Q, switching and tone in tests/test_model_fit.py), and the
@@ -159,31 +235,51 @@ imbalance. These are figures, not rows.
 ## Runs outside CI
 
 These runs were made once at commit a258a5f on the extracted core (capacitance only unless
-stated) and are recorded here.
+stated) and are recorded here, except the band check and the LO range, whose commits are named.
+Both came before the power-down mode and were not repeated after it. The enable changed the gain
+at tt by 0.011 dB (conversion bench before and after, commits 61c4ac1 and 649a015).
 
 | run | what it shows |
 |---|---|
 | `make rc-check` | the core extracted with resistance: 4.830 dB against 5.077 dB with capacitance only at tt (-0.247 dB), 3.259 dB against 3.511 dB at fast_hot (-0.252 dB), within the 0.5 dB that the wiring budgets allow |
 | `make leakage-64` | LO 0 dBm: 0 of 64 samples over -35 dBm and none over -38 dBm, worst -42.40 dBm (sample 42), median -52.69 dBm, rms 2fLO amplitude 1.34 mV against the limit's 7.95 mV |
 | `make leakage-64 PLO_DBM=3` | LO +3 dBm: 0 of 64 samples over -35 dBm, worst -39.01 dBm (sample 42), median -49.73 dBm, rms 2fLO amplitude 2.07 mV |
-| `make lo-swing` | quad drive, gain and Q-quad Vcb from LO -3 to +5 dBm, the table below |
+| `make lo-swing` | quad drive, gain and Q-quad Vcb from LO -3 to +5 dBm at tt and slow_cold; its +5 dBm figures are in the LO range paragraph below |
 | `make stress-lo` | peak Vce at 3.6 V, the table below; at LO +5 dBm the Q quad passes 1.5 V at tt and fast_hot, so the target fails |
 | `make crossings` | the crossings table below; every row is met |
 | `make settle-16ns` | quad-base drift over 12 to 16 ns at slow_cold, -0.31 mV/ns (I) and -0.95 mV/ns (Q); gain 5.97 dB, the same as at 8 ns. The Q drift is the starved Q follower's emitter, which rises with the drive |
 | `make lo-ac` | load peak at 59.6, 58.0 and 61.2 GHz at tt, slow_cold and fast_hot, 57 and 64 GHz within 0.83 dB of 60 GHz; no zero crossing of Im(Zs + Zin) at any follower input from 1 to 150 GHz at any corner; vcc impedance peaks at 9.5 to 11.3 ohm near 1.1 GHz behind the 1 nH bond wire |
 | `make rtot` | emitter resistance of one IF side 8.10, 7.68 and 8.51 ohm at tt, slow_cold and fast_hot, on the schematic, since the extracted core no longer names the IF devices; the drawn IF emitter path adds 0.177 ohm a side (layout table), and `make rc-check` measures the whole wiring |
 | `make leakage-nominal`, `make netcap` | the figures under Layout |
+| `make band-check` | the model beside the extracted transistors at five band points, the table under Model (commit 97fa30e); 11 minutes on 3 cores |
+| `make lo-range` | every spectrum row at LO -3, 0 and +3 dBm at the three corners, the table below (commit 97e0888) |
 
-The LO range at tt and slow_cold (`make lo-swing`, conversion bench). The drive limit shows in
-the Q quad's swing, which grows 2.1 dB from 0 to +5 dBm at slow_cold against 4.3 dB for the
-I quad. The Q quad's lowest Vcb at +3 dBm and slow_cold (3.0 V) is -0.385 V.
+`make lo-range` runs the conversion, compression, stress (at 3.6 V) and leakage (no mismatch)
+benches at LO -3, 0 and +3 dBm at the three corners, prints the table below and fails on a
+missing figure or a missed limit. It was run at commit 97e0888, before the power-down mode, on
+the whole mixer with the core extracted, and wrote doc/lo_range.csv, whose gains the datasheet's
+LO plot draws beside the model's curves. The whole target took 1239 s of wall time on 3 cores.
+Every figure meets the specification's limit from -3 to +3 dBm at every corner. The narrowest
+margins are the gain at fast_hot and -3 dBm (1.14 dB) and the stress at fast_hot and +3 dBm
+(1.477 V, Q quad). The compression column is the size of the gain change from IF -30 to -20 dBm,
+and at -3 dBm the gain grows slightly with the IF level, since the quads are not yet fully
+switched. The 2fLO column has no mismatch, so it is the layout's own imbalance.
 
-| LO | gain tt | gain slow_cold | I drive tt | Q drive tt | I drive slow_cold | Q drive slow_cold | Vcb Q slow_cold |
-|---|---|---|---|---|---|---|---|
-| -3 dBm | 2.60 dB | 3.51 dB | 350 mV | 359 mV | 311 mV | 386 mV | -0.276 V |
-| 0 dBm | 5.08 dB | 5.97 dB | 490 mV | 478 mV | 436 mV | 488 mV | -0.346 V |
-| +3 dBm | 6.69 dB | 7.51 dB | 677 mV | 591 mV | 602 mV | 571 mV | -0.385 V |
-| +5 dBm | 7.22 dB | 8.01 dB | 825 mV | 652 mV | 712 mV | 622 mV | -0.406 V |
+| corner | LO | gain | gain change | peak Vce, 3.6 V | 2fLO, no mismatch | I drive | Q drive | lowest Vcb, Q quad |
+|---|---|---|---|---|---|---|---|---|
+| tt | -3 dBm | 2.60 dB | 0.07 dB | 1.314 V | -62.70 dBm | 350 mV | 359 mV | -0.062 V |
+| tt | 0 dBm | 5.08 dB | 0.24 dB | 1.387 V | -59.84 dBm | 490 mV | 478 mV | -0.128 V |
+| tt | +3 dBm | 6.69 dB | 0.27 dB | 1.460 V | -56.36 dBm | 677 mV | 591 mV | -0.178 V |
+| slow_cold | -3 dBm | 3.51 dB | 0.23 dB | 1.300 V | -63.84 dBm | 311 mV | 386 mV | -0.276 V |
+| slow_cold | 0 dBm | 5.97 dB | 0.33 dB | 1.346 V | -61.06 dBm | 436 mV | 488 mV | -0.346 V |
+| slow_cold | +3 dBm | 7.51 dB | 0.31 dB | 1.414 V | -58.23 dBm | 602 mV | 571 mV | -0.385 V |
+| fast_hot | -3 dBm | 1.14 dB | 0.04 dB | 1.325 V | -62.87 dBm | 372 mV | 319 mV | +0.128 V |
+| fast_hot | 0 dBm | 3.51 dB | 0.20 dB | 1.398 V | -61.24 dBm | 521 mV | 431 mV | +0.097 V |
+| fast_hot | +3 dBm | 5.23 dB | 0.22 dB | 1.477 V | -59.94 dBm | 721 mV | 562 mV | +0.051 V |
+
+The drive, Vcb and Vce columns are at the corner's own supply (3.0 V at slow_cold), except the
+peak Vce. At LO +5 dBm (`make lo-swing` at commit a258a5f) the gain is 7.22 dB at tt and 8.01 dB
+at slow_cold, the drives 825 and 652 mV at tt, and the Q quad's lowest Vcb at slow_cold -0.406 V.
 
 Peak Vce of each npn level at 3.6 V and IF -20 dBm (`make stress-lo`, stress bench):
 
@@ -218,7 +314,8 @@ is met at every crossing. sink_vds_min_v is read on the e nets, so the sinks the
 | circuits/ostmix_lobuf.sp | differential emitter follower, base stoppers, emitter feed resistors, 2 pF output coupling with its plate estimates, a coil across the quad bases, supply decoupling; its sink (4 mA a side for the I quad, 1.4 mA for the Q quad) limits the drive above about +1 dBm |
 | circuits/ostmix_hybrid.sp | 50 ohm to four outputs at 0, 90, 180 and 270 degrees, one LC section a phase, terminations to the follower bias |
 | circuits/ostmix_ifin.sp | IF coupling and 100 ohm differential termination to the IF bias tap |
-| circuits/ostmix_ladder.sp | resistor-diode ladder from vcc, taps for the three npn levels and the followers, 1.5 kohm (I) and 1 kohm (Q) base feeds |
+| circuits/ostmix_ladder.sp | resistor-diode ladder from vcc, taps for the three npn levels and the followers, 1.5 kohm (I) and 1 kohm (Q) base feeds; its ground end returns through the enable's switch |
+| circuits/ostmix_enable.sp | en inverter, a 20 um pull-down on the mirror reference, a 1000 um ground switch for the ladder and a 100 um pull-up on the IF bias tap; the last instance of the top level, so that the kit's mismatch draws of every other device stay where they were |
 | circuits/ostmix_load.sp | 24 pH Q 10 coils from vcc, a series LC trap for the common-mode 2fLO, 1 pF output coupling, supply decoupling, a 160 ohm rppd across the outputs that trades gain for 2fLO margin |
 | circuits/ostmix_coil.sp | lumped coil: L, the series R for its Q at f0, and a winding capacitance that grows with the square root of L |
 
@@ -235,6 +332,7 @@ core carry estimated wire loads, and the core's come from its extraction.
 | lo | input | 29.5 GHz, 0 dBm from 50 ohm |
 | rf_p, rf_n | output | 57 to 64 GHz into 100 ohm differential |
 | iref | input | 100 uA into the pin |
+| en | input | CMOS level on the mixer's supply, high for on; 1.2 pF (en low) to 2.4 pF (en high) |
 
 The benches feed vcc through a 1 nH bond wire with its resistance and 60 fF of pad.
 
@@ -250,23 +348,32 @@ the measurement code, then the whole sign-off of both configurations):
     make check
 
 `make` alone lists the other targets. Every target that simulates draws the core's GDS
-first. Three planted faults guard the design: a slipped decimal in the follower bias resistor
-(tests/faults/ladder_follower_bias.patch), which the stress row catches, the I buffer's tank
-coil entered as 30p instead of 300p (tests/faults/lobuf_tank_value.patch), which moves the
-model's figures and which model_agreement catches, and an I-quad device drawn with its base on
-the wrong LO phase (tests/faults/layout_swapped_base.patch), which LVS catches. ostmix has no
-logic, so there is no logic fault.
+first. Four planted faults guard the design:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/ladder_follower_bias.patch | a slipped decimal in the follower bias resistor | vce_peak |
+| tests/faults/lobuf_tank_value.patch | the I buffer's tank coil entered as 30p instead of 300p, which moves the model's figures | model_gain (model); model_agreement no longer catches it, a listed miss in signoff/pending |
+| tests/faults/ladder_switched_at_vcc.patch | the ladder switched at its vcc end instead of its ground end | standby_vce |
+| tests/faults/layout_swapped_base.patch | an I-quad device drawn with its base on the wrong LO phase | LVS |
+
+The tank-coil fault drops the gain to -12.27 dB on the transistors and -11.28 dB on the model at
+tt. The model is now fitted to the quad drives of the mixer in place, so it follows even that
+circuit to within 0.995 dB, just inside model_agreement's 1 dB. The model's own gain row
+(model_gain, the specification's 0 dB on the model's figure) catches it at every corner. ostmix
+has no logic, so there is no logic fault.
 
 One whole-circuit transient with the core extracted (the conversion deck, 8 ns with a 0.5 ps
 largest step) takes about 63 s of wall time on one thread of the AMD EPYC host used here,
 extraction and post script included (eight such runs at once on 8 cores took 63 s), within the
 plan's budget of 90 s.
 
-The last clean-clone CI run (.ci/run with an empty HOME, commit 78f4191) passed with SIGNOFF
-PASS on both configurations in 978 s of wall time on 8 cores, against the aim of 1800 s. The
-whole mixer's spec checks took 824 s and its planted faults 143 s, with the core's own
-configuration beside them. The run before the redesign (commit d367b1c) took 1986 s on a
-busier machine, so the two times say little about each other.
+`make signoff` at commit 28d7161 took 867 s of wall time on 8 cores, both configurations
+at once. The whole mixer's spec checks took 654 s and its planted faults 210 s. The standby and
+wake-up benches add about 10 s and 75 to 200 s a run, and the model bench's two band-edge runs
+about 30 s a corner. An earlier run at commit d012b45 took 1806 s, because the first enable cell
+left every transient at fast_hot 2.3 times slower (doc/failures.rst). The clean-clone CI run
+(.ci/run with an empty HOME) prints its own wall time against the aim of 1800 s.
 
 ## Tools
 
