@@ -339,8 +339,8 @@ def results_table(configurations, run, command):
 
 # model sweeps
 
-def read_sweep(path, columns):
-    """Return the named columns of one sweep CSV as arrays, sorted by the first."""
+def read_table(path, columns):
+    """The numbered data lines of a CSV with comment lines, and its header, which must hold columns."""
     try:
         with open(path, newline="") as handle:
             text = handle.read().splitlines()
@@ -356,9 +356,15 @@ def read_sweep(path, columns):
     for name in columns:
         if name not in header:
             raise DatasheetError(f"{path}:{header_number}: no {name} column in {header_line.strip()!r}")
+    return numbered[1:], header
+
+
+def read_sweep(path, columns):
+    """Return the named columns of one sweep CSV as arrays, sorted by the first."""
+    numbered, header = read_table(path, columns)
 
     rows = []
-    for number, line in numbered[1:]:
+    for number, line in numbered:
         words = [word.strip() for word in line.split(",")]
         if len(words) != len(header):
             raise DatasheetError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")
@@ -421,24 +427,10 @@ def third_order_intercept(sweep, path):
 
 def read_band_points(path):
     """{corner: (rf_ghz, transistor_db)} of the band check's CSV, each sorted by frequency."""
-    try:
-        with open(path, newline="") as handle:
-            text = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
-
-    numbered = [(number, line) for number, line in enumerate(text, 1)
-                if line.strip() and not line.lstrip().startswith("#")]
-    if not numbered:
-        raise DatasheetError(f"{path}: no header line")
-    header_number, header_line = numbered[0]
-    header = [name.strip() for name in header_line.split(",")]
-    for name in ("corner", "rf_ghz", "transistor_db"):
-        if name not in header:
-            raise DatasheetError(f"{path}:{header_number}: no {name} column in {header_line.strip()!r}")
+    numbered, header = read_table(path, ("corner", "rf_ghz", "transistor_db"))
 
     points = {}
-    for number, line in numbered[1:]:
+    for number, line in numbered:
         words = [word.strip() for word in line.split(",")]
         if len(words) != len(header):
             raise DatasheetError(f"{path}:{number}: {len(words)} columns, the header has {len(header)}")

@@ -287,6 +287,22 @@ def settled_tone(time, values, frequency, window, tolerance_db=0.1):
     return whole
 
 
+def best_sections(residual, start, middle, peak_i, peak_q):
+    """Gain, centre over middle and Q of both sections from the best of several starting points."""
+    starts = []
+    if start is not None:
+        starts.append([start["a_i"], start["f_i"] / middle, start["q_i"], start["a_q"], start["f_q"] / middle, start["q_q"]])
+    for centre_i, centre_q in ((0.8, 1.25), (1.25, 0.8), (1.0, 1.0)):
+        for quality in (0.7, 2.0, 5.0):
+            starts.append([peak_i, centre_i, quality, peak_q, centre_q, quality])
+    best = None
+    for first in starts:
+        p, error = least_squares(residual, first, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
+        if best is None or error < best[1] - 1e-9:
+            best = (p, error)
+    return best[0]
+
+
 def fit_drives(frequency, drive_i, drive_q, degrees_per_db=10.0, start=None):
     """Gain, centre and quality of the I and Q sections, on both magnitudes in dB and on the
     phase between the drives, since the quads convert through the product of the two.
@@ -315,18 +331,7 @@ def fit_drives(frequency, drive_i, drive_q, degrees_per_db=10.0, start=None):
                                20 * np.log10(np.abs(model_q) / np.abs(drive_q)),
                                phase_error(model_i, model_q) / degrees_per_db))
 
-    starts = []
-    if start is not None:
-        starts.append([start["a_i"], start["f_i"] / middle, start["q_i"], start["a_q"], start["f_q"] / middle, start["q_q"]])
-    for centre_i, centre_q in ((0.8, 1.25), (1.25, 0.8), (1.0, 1.0)):
-        for quality in (0.7, 2.0, 5.0):
-            starts.append([float(np.max(np.abs(drive_i))), centre_i, quality, float(np.max(np.abs(drive_q))), centre_q, quality])
-    best = None
-    for first in starts:
-        p, error = least_squares(residual, first, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
-        if best is None or error < best[1] - 1e-9:
-            best = (p, error)
-    p, _ = best
+    p = best_sections(residual, start, middle, float(np.max(np.abs(drive_i))), float(np.max(np.abs(drive_q))))
     model_i, model_q = sections(p)
     return {"a_i": float(p[0]), "f_i": float(p[1] * middle), "q_i": float(p[2]),
             "a_q": float(p[3]), "f_q": float(p[4] * middle), "q_q": float(p[5]),
@@ -374,18 +379,7 @@ def fit_converting_drives(frequency, drive_i, drive_q, angle, port, limit_i, lim
         return np.concatenate((20 * np.log10(np.abs(model_i) / drive_i), 20 * np.log10(np.abs(model_q) / drive_q),
                                (angles - angle) / degrees_per_db, weight * 20 * np.log10(converted / target)))
 
-    starts = []
-    if start is not None:
-        starts.append([start["a_i"], start["f_i"] / middle, start["q_i"], start["a_q"], start["f_q"] / middle, start["q_q"]])
-    for centre_i, centre_q in ((0.8, 1.25), (1.25, 0.8), (1.0, 1.0)):
-        for quality in (0.7, 2.0, 5.0):
-            starts.append([float(np.max(drive_i)), centre_i, quality, float(np.max(drive_q)), centre_q, quality])
-    best = None
-    for first in starts:
-        p, error = least_squares(residual, first, [1e-6, 0.2, 0.2] * 2, [1e3, 5.0, 50.0] * 2)
-        if best is None or error < best[1] - 1e-9:
-            best = (p, error)
-    p, _ = best
+    p = best_sections(residual, start, middle, float(np.max(drive_i)), float(np.max(drive_q)))
     error = residual(p)
     return {"a_i": float(p[0]), "f_i": float(p[1] * middle), "q_i": float(p[2]),
             "a_q": float(p[3]), "f_q": float(p[4] * middle), "q_q": float(p[5]),
