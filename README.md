@@ -373,7 +373,9 @@ at once. The whole mixer's spec checks took 654 s and its planted faults 210 s. 
 wake-up benches add about 10 s and 75 to 200 s a run, and the model bench's two band-edge runs
 about 30 s a corner. An earlier run at commit d012b45 took 1806 s, because the first enable cell
 left every transient at fast_hot 2.3 times slower (doc/failures.rst). The clean-clone CI run
-(.ci/run with an empty HOME) prints its own wall time against the aim of 1800 s.
+of commit bca4303 (.ci/run with an empty HOME and ../shared beside it) exited 0 in 980 s of wall
+time against the aim of 1800 s, with the same verdicts: SIGNOFF OPEN on the whole mixer (the
+listed fault miss) and SIGNOFF PASS on the core.
 
 ## Tools
 
