@@ -25,8 +25,6 @@ SIGNED = {"v_os", "i_sw_os"}
 NON_NEGATIVE = {"c_if", "c_lo"}
 
 VDD = 3.3
-# standby supply current, until a transistor run of the enable gives it
-I_OFF = 20e-9
 F_IF = 1e9
 TWO_TONE_IF = (0.99e9, 1.01e9)
 PERIOD = 2e-9
