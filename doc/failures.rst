@@ -506,3 +506,16 @@ was lengthened from 0.45 to 1 um, which keeps it off and brought the conversion 
 to 67 s and the sign-off to 867 s. The pull-up still holds every npn under 1.22 V on entering
 standby. The cause of the slow steps themselves was not found, so a later change to the enable
 should be timed at fast_hot again.
+
+
+Tank-coil fault no longer caught by the agreement row
+-----------------------------------------------------
+
+Once the model was fitted to the mixer in place at the band edges, the planted fault of the I
+tank coil entered as 30p gave -12.27 dB on the transistors and -11.28 dB on the model at tt,
+0.995 dB apart, just inside model_agreement's 1 dB. The fitted model now follows even that
+circuit. The fault stays in as a listed miss in signoff/pending, and a second entry of the same
+patch is held to the model's own gain row (model_gain, at least 0 dB), which it fails at every
+corner. In the same merge the model's enable test drove en from a source named as the bench
+sources' own enable source, and ngspice stopped on the duplicate name until the test's source
+was renamed.
