@@ -161,7 +161,7 @@ rtot: layout
 
 # the shortest benches at the crossings of process, passives, supply and temperature;
 # a missed row fails the target once the table is printed
-CROSSINGS := slow_cold,fast_hot_3v0,fast_wcs_hot_3v0,slow_bcs_cold_3v6
+CROSSINGS := slow_cold,fast_hot_3v0,fast_wcs_hot_3v0,slow_bcs_cold_3v6,slow_hot_3v0
 CROSSING_COLUMNS := conversion.gain_db,conversion.gain_db@plo_dbm=-3,conversion.supply_mw,conversion.swing_i_mv,conversion.swing_q_mv,conversion.vce_min_q_v,conversion.vcb_min_q_v,conversion.sink_vds_min_v,stability.ring_mv,stress.vce_peak_v,stress.vce_peak_v@plo_dbm=5
 crossings: layout
 	mkdir -p build
@@ -183,7 +183,7 @@ rc-check: layout
 	$(PYTHON) -m ostmix.rc_check build/rc_check_c.log build/rc_check.log --corners $(RC_CORNERS) --limit 0.5 || status=1; \
 	exit $$status
 
-# The model beside the extracted transistors across the RF band at tt and fast_hot (design
+# The model beside the extracted transistors across the RF band at the three corners (design
 # review DR25, DR33, DR41): the conversion bench at each fLO, then the model bench at both
 # corners in the same run for the model's parameters. 58 and 62 GHz are points that no fit
 # uses. A missing figure or a model error over 0.5 dB fails the target once the table is
@@ -191,7 +191,7 @@ rc-check: layout
 # every figure is there. The model run's exit status is not used, because signoff judges
 # model_agreement at fast_hot too, where the bench runs no transistors; ostmix.band_check
 # fails instead unless the bench printed its figures at each corner.
-BAND_CORNERS := tt,fast_hot
+BAND_CORNERS := tt,slow_cold,fast_hot
 BAND_FLO := 28e9,28.5e9,29.5e9,30.5e9,31.5e9
 band-check: layout model
 	mkdir -p build

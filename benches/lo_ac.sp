@@ -22,7 +22,7 @@ vcut_i_n ib_n fi_n dc 0 ac 0
 vcut_q_p qb_p fq_p dc 0 ac 0
 vcut_q_n qb_n fq_n dc 0 ac 0
 xbufi vcc 0 fi_p fi_n ilo_p ilo_n nbias ostmix_lobuf ltank=300p wsink=800u
-xbufq vcc 0 fq_p fq_n qlo_p qlo_n nbias ostmix_lobuf ltank=400p wsink=280u
+xbufq vcc 0 fq_p fq_n qlo_p qlo_n nbias ostmix_lobuf ltank=300p wsink=280u
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc 0 ostmix_core
 xload vcc 0 out_p out_n rf_p rf_n ostmix_load
 xen vcc 0 en nbias lad_gnd bif ostmix_enable

@@ -8,14 +8,17 @@ xlad vcc gnd ilad fol ilo_p ilo_n qlo_p qlo_n bif lad_gnd ostmix_ladder
 xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
 
 * LO path: hybrid, then one buffer for each quad
-* The base coils resonate 0.19 pF (I quad) and 0.15 pF (Q quad) a side at fLO, the core's base
-* wiring and the coupling plates included. Each sink sets how far its buffer's drive can grow.
-* The I buffer's 4 mA already runs short near LO 0 dBm into the heavy I quad. The Q buffer's
-* 1.4 mA holds the Q quad's Vcb to -0.385 V at LO +3 dBm and slow_cold (conversion bench,
-* extracted core), where 1.6 mA gave -0.408 V and 0.07 dB more gain at tt.
+* The I base coil resonates the I quad's 0.19 pF a side at fLO, the core's base wiring and the
+* coupling plates included. The Q coil resonates the Q quad's 0.15 pF a side near 33.5 GHz,
+* above the band, because the hybrid's Q output rises with frequency while its I output falls.
+* Centred at fLO, the Q tank draws more at the top of the band than the Q follower's sink can
+* give, which takes the 64 GHz gain below 0 dB at the slow corner when hot.
+* Each sink sets how far its buffer's drive can grow. The I buffer's 4 mA already runs short
+* near LO 0 dBm into the heavy I quad. The Q buffer's 1.4 mA holds the Q quad's Vcb to
+* -0.356 V at LO +3 dBm and slow_cold (conversion bench, extracted core).
 xhyb lo ib_p ib_n qb_p qb_n fol gnd ostmix_hybrid
 xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf ltank=300p wsink=800u
-xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=400p wsink=280u
+xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=300p wsink=280u
 
 * stacked-LO core and tuned load
 xcore out_p out_n ilo_p ilo_n qlo_p qlo_n ifb_p ifb_n iref nbias ilad vcc gnd ostmix_core

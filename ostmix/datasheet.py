@@ -652,7 +652,8 @@ def model_include(sweeps, run, command, points=None, points_run=None, band_point
 def band_check_text(band_points):
     if not band_points:
         return ""
-    corners = " and ".join(band_points)
+    names = list(band_points)
+    corners = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     return (f" The points are the extracted transistors at {corners} from the recorded band check"
             f" (``make band-check``, doc/band_check.csv).")
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ostmix.datasheet import (CORNERS, Configuration, Row, draw_lo, main, read_band_points, read_lo_points,
-                              read_sweeps, third_order_intercept)
+from ostmix.datasheet import (CORNERS, Configuration, Row, band_check_text, draw_lo, main, read_band_points,
+                              read_lo_points, read_sweeps, third_order_intercept)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 TABLE = ["table", "signoff/mixer.toml", "signoff/core.toml", "--values", "runs",
@@ -288,6 +288,11 @@ def test_plots_with_the_band_check(case, capsys):
     text = (case / "doc" / "datasheet_model.rst").read_text()
     assert "extracted transistors at tt and fast_hot from the recorded band check" in text
     assert png_size(case / "doc" / "model_band.png") == (640, 400)
+
+
+def test_band_check_text_names_three_corners():
+    points = {corner: None for corner in ("tt", "slow_cold", "fast_hot")}
+    assert "extracted transistors at tt, slow_cold and fast_hot from" in band_check_text(points)
 
 
 @pytest.mark.parametrize("change, message", [
