@@ -568,7 +568,10 @@ def draw_plots(sweeps, directory, points=None, band_points=None):
     for index, edge in enumerate(BAND_GHZ):
         axes.axvline(edge, color="grey", linestyle="--", linewidth=1,
                      label=f"band {BAND_GHZ[0]:g} to {BAND_GHZ[1]:g} GHz" if index == 0 else None)
-    axes.legend()
+    # room under the curves for the legend
+    low, high = axes.get_ylim()
+    axes.set_ylim(low - 0.4 * (high - low), high)
+    axes.legend(fontsize="small", ncol=2, loc="lower center")
     save(pyplot, figure, os.path.join(directory, "model_band.png"))
 
     # LO drive
