@@ -15,7 +15,7 @@ xifin if_p if_n ifb_p ifb_n bif gnd ostmix_ifin
 * give, which takes the 64 GHz gain below 0 dB at the slow corner when hot.
 * Each sink sets how far its buffer's drive can grow. The I buffer's 4 mA already runs short
 * near LO 0 dBm into the heavy I quad. The Q buffer's 1.4 mA holds the Q quad's Vcb to
-* -0.356 V at LO +3 dBm and slow_cold (conversion bench, extracted core).
+* -0.355 V at LO +3 dBm and slow_cold (conversion bench, extracted core).
 xhyb lo ib_p ib_n qb_p qb_n fol gnd ostmix_hybrid
 xbufi vcc gnd ib_p ib_n ilo_p ilo_n nbias ostmix_lobuf ltank=300p wsink=800u
 xbufq vcc gnd qb_p qb_n qlo_p qlo_n nbias ostmix_lobuf ltank=300p wsink=280u

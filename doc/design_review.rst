@@ -31,8 +31,8 @@ from DR22 on. A run that has not been made yet says so.
        1400 um2 sinks. Quad devices built from repeated Nx=1 instances (16 for each I-quad
        device, 8 for each Q-quad device). I quad driven with 400 mV or more.
      - lo_leakage row, 8 fixed seeds at tt in CI; ``make leakage-64`` outside CI
-     - Met on the extracted core. ``make leakage-64`` gives a worst of -42.40 dBm at LO 0 dBm and
-       -39.01 dBm at LO +3 dBm (sample 42 both times) and an rms 2fLO amplitude of 1.34 mV
+     - Met on the extracted core. ``make leakage-64`` gives a worst of -42.25 dBm at LO 0 dBm and
+       -38.13 dBm at LO +3 dBm (sample 42 both times, commit e23db70) and an rms 2fLO amplitude of 1.44 mV
        against the limit's 7.95 mV, after the IF stage redesign of DR13 and DR23. On the
        schematic the worst of 8 was -33.0 dBm and 64 samples gave 2 over the limit (rms
        3.7 mV). The I-quad area mismatch dominates, through the junction capacitances more
@@ -101,8 +101,10 @@ from DR22 on. A run that has not been made yet says so.
        3100 ppm/K.
      - minor
      - Degeneration in rppd, and the gain budget held at that crossing.
-     - crossing runs before the corners close
-     - Not run yet. Listed in signoff/pending.
+     - ``make crossings``; the conversion_band rows at 57 and 64 GHz, slow and hot, 3.0 V
+     - Met. The gain is lowest at the top of the band when slow and hot at 3.0 V, where 64 GHz
+       read -0.35 dB with the Q base coil centred at fLO and reads 1.54 dB with it above the
+       band (doc/failures.rst).
    * - DR9
      - A P1dB sweep that ends before the 1 dB point returns its last step.
      - minor
@@ -151,8 +153,8 @@ from DR22 on. A run that has not been made yet says so.
      - lo_leakage row; ``make leakage-64``; the 4 fF check below
      - Met with margin. The IF pair went to 32 instances a side (R_tot 8.10 ohm at tt) and a
        160 ohm rppd across the outputs gives the surplus gain back, so leakage minus gain went
-       from about -43 dB to -47.5 dB at tt (worst of 64 at LO 0 dBm, -42.40 dBm, against
-       5.08 dB of gain). See DR23 and DR29. The 4 fF check was run on the schematic at tt with
+       from about -43 dB to -47.4 dB at tt (worst of 64 at LO 0 dBm, -42.25 dBm, against
+       5.17 dB of gain, commit e23db70). See DR23 and DR29. The 4 fF check was run on the schematic at tt with
        the leakage bench's 8 samples and a plain 4 fF capacitor added in a copy of the core.
        Beside the base-emitter junction of xqi2 it moved sample 2 from -33.0 to -29.7 dBm.
        Beside xqi1 it cancelled part of that sample's imbalance (-37.4 dBm), and every other
@@ -207,8 +209,9 @@ from DR22 on. A run that has not been made yet says so.
        -0.13 mV/ns. Over 4 to 8 ns the drift is -1.49 mV/ns at slow_cold, -1.41 mV/ns at tt
        and -1.10 mV/ns at fast_hot, no better than before, because that window lies near the
        time constant. The lowest I-quad Vce moves by 9 mV from the 8 ns run to the 16 ns run.
-       With the core extracted, the 16 ns run at slow_cold gives -0.33 mV/ns and
-       -0.14 mV/ns over 12 to 16 ns, and a gain of 7.94 dB against 7.94 dB at 8 ns.
+       With the core extracted, the 16 ns run at slow_cold gives -0.31 mV/ns and
+       -0.37 mV/ns over 12 to 16 ns, and a gain of 6.06 dB, the same as at 8 ns (``make
+       settle-16ns`` at commit e23db70).
    * - DR17
      - No supply decoupling on chip, and the benches fed vcc from an ideal source through
        0.1 ohm. Behind a 1 nH bond wire with 60 fF of pad, vcc sees 34 ohm at 4.1 GHz and
@@ -270,12 +273,12 @@ from DR22 on. A run that has not been made yet says so.
        zero where Im crosses zero.
      - lo_ac bench at every corner (crossings_i, crossings_q, x_margin_i_ohm,
        x_margin_q_ohm); tests/test_loop_impedance.py
-     - No crossing at any corner. Im(Zs + Zin) stays negative from 1 to 150 GHz at all four
-       inputs, so no series resonance exists for the follower's negative resistance to
-       feed. Re is negative below 7 GHz, where Im is below -970 ohm, and at i_n from 40 to
-       71 GHz, where Im is below -131 ohm. Im comes closest to zero at i_n at 150 GHz
-       (-55 to -58 ohm, Re +21 to +27 ohm) and at q_p near 60 GHz (-84 to -101 ohm, Re +128
-       to +149 ohm). Before the hybrid of DR18, q_p came to -12 ohm at slow_cold.
+     - No crossing at any corner (``make lo-ac`` at commit e23db70). Im(Zs + Zin) stays
+       negative from 1 to 150 GHz at all four inputs, so no series resonance exists for the
+       follower's negative resistance to feed. Re is at or below zero only below 7 to 10 GHz,
+       where Im is below -736 ohm. Im comes closest to zero at i_n at 150 GHz (-52 to
+       -54 ohm, Re +25 to +30 ohm) and at q_p near 56 to 60 GHz (-66 to -85 ohm, Re +141 to
+       +159 ohm). Before the hybrid of DR18, q_p came to -12 ohm at slow_cold.
    * - DR21
      - Comments disagreed with the circuit (sink drain voltage, base coil capacitance, tail
        current), and the fT table generator named the kit's path.
@@ -300,8 +303,8 @@ from DR22 on. A run that has not been made yet says so.
        one is over.
      - ``make rc-check``; the path table printed by layout/ostmix_core.py
      - Met. The IF emitter path is 0.177 ohm a side (budget 0.2). ``make rc-check`` gives
-       4.830 dB against 5.077 dB at tt (-0.247 dB) and 3.259 dB against 3.511 dB at fast_hot
-       (-0.252 dB), against -11.4 dB of difference on the first core.
+       4.901 dB against 5.175 dB at tt (-0.274 dB) and 3.445 dB against 3.729 dB at fast_hot
+       (-0.285 dB) at commit e23db70, against -11.4 dB of difference on the first core.
    * - DR23
      - The 8 CI seeds are a benign draw for the extracted netlist, whose device order and
        dummies move the kit's per-instance draws. Over seeds 1 to 8 the I-quad output area
@@ -311,8 +314,8 @@ from DR22 on. A run that has not been made yet says so.
      - The IF stage redesigned (DR13). The docs quote the 64-sample figure beside the CI row.
      - ``make leakage-64`` on the extracted core, worst of 64 at most -38 dBm
      - Met with margin on 64 samples. The IF pair has 32 devices a side and a 160 ohm rppd
-       across the outputs. ``make leakage-64`` gives a worst of -42.40 dBm (sample 42) at LO 0 dBm and -39.01 dBm (sample 42)
-       at LO +3 dBm (extracted core). The README quotes these beside the CI row.
+       across the outputs. ``make leakage-64`` gives a worst of -42.25 dBm (sample 42) at LO 0 dBm and -38.13 dBm
+       (sample 42) at LO +3 dBm (extracted core, commit e23db70). The README quotes these beside the CI row.
    * - DR24
      - The quad bases carried no estimate for the 2 pF couplings' plates or routes, and the
        qlo ports sat 52.5 um inside the core outline. With 16 fF of plate and 10 fF of route on
@@ -337,14 +340,12 @@ from DR22 on. A run that has not been made yet says so.
        the mixer in place at LO -6, -3 and +3 dBm at 29.5 GHz and at LO 0 dBm at fLO 28.0 and
        31.5 GHz, two whole-mixer runs more at each corner.
      - ``make band-check``; the model bench prints band_edge_fit_db
-     - Met at commit 97fa30e (``make band-check``, model against extracted core, LO 0 dBm). The
-       model is within 0.36 dB of the transistors at 57, 58, 60, 62 and 64 GHz at tt and
-       fast_hot, worst at 57 GHz at fast_hot (2.93 against 2.57 dB). Across the five points
-       the transistors vary 1.36 dB (tt) and 1.01 dB (fast_hot), and the model 1.44 and 0.77 dB.
-       At slow_cold the transistors give 6.36, 5.97 and 3.76 dB at 57, 60 and 64 GHz (conversion
-       bench, commit 97fa30e, outside the band check) and the model 6.45, 6.01 and 3.84 dB, so
-       band_flatness there is 2.67 dB against the specification's 3 dB, where the model fitted
-       at rest gave 1.30 dB.
+     - Not met at 64 GHz (``make band-check`` at commit e23db70, model against extracted core,
+       LO 0 dBm, three corners). The model is within 0.46 dB of the transistors at every band
+       point but 64 GHz at tt (+0.53 dB) and slow_cold (+0.66 dB), listed in signoff/pending.
+       Across the five points the transistors vary 0.94, 1.86 and 0.87 dB at tt, slow_cold and
+       fast_hot, and the model's band_flatness is 0.49, 1.12 and 0.88 dB, all under the
+       specification's 3 dB.
    * - DR26
      - The Q follower peaks at 1.604 V at LO +5 dBm (slow_cold, 3.6 V, IF -20 dBm), about
        55 mV per dB of LO above +3 dBm.
@@ -353,9 +354,10 @@ from DR22 on. A run that has not been made yet says so.
        emitter down as fast as the load asks above about +1 dBm, so its emitter rises with the
        drive. The I buffer's 4 mA already runs short near 0 dBm into the heavy I quad.
      - stress bench at LO +5 dBm, slow_cold and 3.6 V
-     - Met at slow_cold. At LO +5 dBm, 3.6 V and IF -20 dBm the followers peak at 1.344 V (I)
-       and 1.137 V (Q) (``make stress-lo``). The gain at LO -3 dBm is 2.60, 3.51 and 1.14 dB at tt, slow_cold and fast_hot (conversion
-       bench, rows of the project's own).
+     - Met at slow_cold. At LO +5 dBm, 3.6 V and IF -20 dBm the followers peak at 1.306 V (I)
+       and 1.259 V (Q) (``make stress-lo`` at commit e23db70). The gain at LO -3 dBm is 3.37,
+       4.44 and 1.86 dB at tt, slow_cold and fast_hot (conversion bench, rows of the project's
+       own).
    * - DR27
      - The wiring budgets spent more than the 0.5 dB that the resistive check allows. The
        PCell's own emitter cuts already make 0.16 ohm a side.
@@ -374,12 +376,12 @@ from DR22 on. A run that has not been made yet says so.
      - The drive limit of DR26. The Q sink was chosen at 1.4 mA between the Vcb at +3 dBm and
        the gain.
      - stress at LO +5 dBm; conversion at LO +3 dBm, slow_cold, 3.0 V
-     - Met at slow_cold, open at the warm corners. At LO +5 dBm, slow_cold and 3.6 V every level
-       stays under 1.5 V: Q quad 1.451 V, I quad 1.326 V, IF pair 1.280 V, followers 1.344 V,
-       ladder diodes 0.905 V (``make stress-lo``). The Q quad reaches 1.512 V at tt and 1.536 V
-       at fast_hot at +5 dBm, listed in signoff/pending. At LO +3 dBm every corner is met
-       (1.414 to 1.477 V). The Q quad's lowest Vcb at +3 dBm, slow_cold and 3.0 V is -0.385 V
-       (``make lo-swing``).
+     - Met at slow_cold and tt, open at fast_hot. At LO +5 dBm, slow_cold and 3.6 V every level
+       stays under 1.5 V (Q quad 1.390 V, I quad 1.344 V, IF pair 1.250 V, followers 1.306 V,
+       ladder diodes 0.906 V), and the Q quad reaches 1.461 V at tt and 1.513 V at fast_hot
+       (``make stress-lo`` at commit e23db70), the last listed in signoff/pending. At LO +3 dBm
+       every corner is met (1.370 to 1.456 V). The Q quad's lowest Vcb at +3 dBm, slow_cold and
+       3.0 V is -0.355 V (``make lo-swing``).
    * - DR29
      - The capacitive leakage rises 3.5 dB for 3 dB of LO, so a target at LO 0 dBm alone does
        not hold at +3 dBm.
@@ -387,9 +389,9 @@ from DR22 on. A run that has not been made yet says so.
      - The drive limit of DR28 stops the growth above 0 dBm. Targets at both LO levels, and
        the gain and leakage trade recorded where both cannot be met.
      - ``make leakage-64`` at LO 0 and +3 dBm
-     - Met. With the drive limit the Q drive grows 2.1 dB from LO 0 to +5 dBm at slow_cold. The
-       worst of 64 samples is -42.40 dBm at LO 0 dBm and -39.01 dBm at LO +3 dBm, 3.4 dB
-       apart. The trade, with only the 160 ohm shunt changed (extracted core, on the redrawn
+     - Met. With the drive limit the Q drive grows 2.4 dB from LO 0 to +5 dBm at slow_cold. The
+       worst of 64 samples is -42.25 dBm at LO 0 dBm and -38.13 dBm at LO +3 dBm, 4.1 dB
+       apart (commit e23db70). The trade, with only the 160 ohm shunt changed (extracted core, on the redrawn
        core before the lighter wiring and the buffer retune): no shunt 7.03 dB at fast_hot
        with an estimated -40.1 and -37.0 dBm, 220 ohm 4.66 dB with -42.3 and -39.2 dBm,
        160 ohm 3.92 dB with -43.21 and -40.15 dBm from 64-sample runs, 130 ohm 3.33 dB with
@@ -419,9 +421,11 @@ from DR22 on. A run that has not been made yet says so.
      - The sink drain runs widened to 1.13 ohm, a 7.5 mV drop at the tail current. Doubling
        the IF pair lowered its Vbe and raised the sinks' drain.
      - conversion bench (sink_vds_min_v); ``make crossings``
-     - Met. The conversion bench prints sink_vds_min_v. Its lowest is 0.335 V at the crossing
-       of fast transistors with slow passives, hot and 3.0 V, about 0.328 V at the sink once the
-       route drop is taken off (``make crossings``, extracted core).
+     - Not met at one crossing. The conversion bench prints sink_vds_min_v. At the crossing of
+       slow transistors and passives, hot and 3.0 V it is 0.286 V, about 0.279 V at the sink
+       once the route drop is taken off, listed in signoff/pending. The next lowest is 0.337 V,
+       with fast transistors and slow passives, hot and 3.0 V (``make crossings`` at commit
+       e23db70, extracted core).
    * - DR32
      - A wake-up from power-down is set by the IF bias tap (about 78 ns, 0.37 us to 10 mV),
        and a wake-up transient at the 0.5 ps step would take about 100 minutes.
@@ -443,8 +447,9 @@ from DR22 on. A run that has not been made yet says so.
      - The band check adds 58 and 62 GHz, which no fit uses. The two runs in place at the band
        edges are counted against the CI time.
      - ``make band-check``
-     - Met at commit 97fa30e. The model error is +0.22 and -0.02 dB at 58 and 62 GHz at tt, and
-       +0.32 and +0.09 dB at fast_hot (model against extracted core). The model bench takes
+     - Met at 58 and 62 GHz (``make band-check`` at commit e23db70, model against extracted
+       core): +0.04 and +0.27 dB at tt, -0.07 and +0.46 dB at slow_cold, +0.18 and +0.23 dB at
+       fast_hot. The model bench takes
        74, 71 and 80 s of wall time at tt, slow_cold and fast_hot against 69, 44 and 48 s
        before, each run alone on the same machine.
    * - DR34
@@ -455,9 +460,9 @@ from DR22 on. A run that has not been made yet says so.
      - The couplings' top plate (first terminal of cap_cmim) faces the quad base, with 6 fF
        of plate and route there, and the 20 fF bottom plate sits on the follower emitter.
      - conversion bench
-     - Met. The base coils are 300p (I) and 400p (Q) for the redrawn core's base wiring and
-       the plates. The quads see 490 mV (I) and 478 mV (Q) at LO 0 dBm at tt (``make
-       lo-swing``).
+     - Met. The I base coil (300p) is tuned for the redrawn core's base wiring and the plates,
+       and the Q coil (300p) sits above the band. The quads see 494 mV (I) and 465 mV (Q) at LO
+       0 dBm at tt (``make lo-swing`` at commit e23db70).
    * - DR35
      - A limiter with 8 dB of small-signal gain is not limiting: at LO -3 dBm it would give about
        0.68 of its +8 dBm drive, and about 990 mV of I drive at +8 dBm.
@@ -510,9 +515,10 @@ from DR22 on. A run that has not been made yet says so.
        (``.csparam lo_hz={flo}``). The band check also judges the LO -3 dBm gain at each band
        point.
      - ``make band-check`` (conversion bench at fLO 28.0 to 31.5 GHz, LO 0 and -3 dBm)
-     - Met at commit 97fa30e. The conversion bench settles at fLO 28 GHz (4.74 dB at tt,
-       extracted core). At LO -3 dBm the lowest gain over the band is 1.23 dB at 64 GHz at tt
-       and 0.42 dB at 57 GHz at fast_hot, above the project's 0 dB.
+     - Met at commit e23db70. The conversion bench settles at every band point (4.87 dB at
+       57 GHz at tt, extracted core). At LO -3 dBm the lowest gain over the band is 2.50 dB at
+       64 GHz at tt, 2.87 dB at 64 GHz at slow_cold and 1.15 dB at 57 GHz at fast_hot, above
+       the project's 0 dB.
    * - DR42
      - At LO +5 dBm the Q-base bias still drifts 9 to 13 mV/ns at 8 ns, and the Q quad's peak
        Vce is 20 to 37 mV higher at 24 ns.

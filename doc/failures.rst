@@ -519,3 +519,59 @@ patch is held to the model's own gain row (model_gain, at least 0 dB), which it 
 corner. In the same merge the model's enable test drove en from a source named as the bench
 sources' own enable source, and ngspice stopped on the duplicate name until the test's source
 was renamed.
+
+
+Gain below 0 dB at 64 GHz, slow and hot
+---------------------------------------
+
+The conversion rows ran at 60 GHz, the band check ran the transistors at tt and fast_hot, and no
+crossing was slow and hot. The slow process with wcs passives at 3.0 V and 85 C gave 3.39 dB at
+57 GHz but -0.35 dB at 64 GHz (conversion bench, gear at 0.5 ps, extracted core), and -0.06 dB at
+a trapezoidal 0.125 ps step, where the tone has converged. The gain fell steadily from 59 to
+64 GHz. Two rows now hold the conversion gain at both band edges at that corner (bench
+conversion_band), and the crossings and the band check include it.
+
+An AC run of the whole mixer at its operating point showed the cause. Across fLO 28.0 to
+31.5 GHz the hybrid's I output falls 3.3 dB at the I follower base and its Q output rises 1.6 dB
+at the Q follower base. The Q tank was centred at fLO (400p), so above it the Q quad's base
+looked capacitive and drew more than the Q follower's 1.4 mA sink could give. The Q follower
+base carried 746 mV at 31.5 GHz and its emitter only 354 mV, and the angle between the drives
+opened to 107 degrees. The table gives the settings tried with the conversion deck at that
+corner (gear at 0.5 ps).
+
+==================================  ========  ========  ============================================
+setting                             57 GHz    64 GHz    other
+==================================  ========  ========  ============================================
+as it was (Q coil 400p)             3.39 dB   -0.35 dB  fast_hot 57 GHz 2.57 dB
+I coil 260p                         3.07 dB   -0.50 dB  fast_hot 57 GHz 2.15 dB
+load coils 22p                      2.91 dB   +0.21 dB  tt 60 GHz 4.86 dB
+Q sink 1.7 mA                       3.56 dB   +0.37 dB  tt 60 GHz 5.23 dB
+Q coil 340p                         3.66 dB   +1.01 dB  fast_hot 57 GHz 2.81 dB
+Q coil 320p                         3.68 dB   +1.32 dB  fast_hot 57 GHz 2.87 dB
+Q coil 320p, hybrid I arms x 0.9    3.66 dB   +1.85 dB  fast_hot 57 GHz 2.12 dB, LO -3 dBm 1.30 dB
+Q coil 300p (kept)                  3.66 dB   +1.54 dB  fast_hot 57 GHz 2.94 dB
+Q coil 280p                         3.58 dB   +1.68 dB  angle 26 degrees from 90 at 57 GHz
+Q coil 260p                         3.39 dB   +1.74 dB  angle 32 degrees from 90 at 57 GHz
+==================================  ========  ========  ============================================
+
+The LO -3 dBm figure is the project's row at 60 GHz and fast_hot, 1.13 dB as it was and 1.86 dB
+with the coil kept.
+
+With the Q coil at 300p the Q tank sits near 33.5 GHz, above the band, and the 64 GHz gain is
++1.81 dB at a trapezoidal 0.25 ps step and +1.82 dB at 0.125 ps. Every row of the sign-off
+holds with it, most with more margin than before.
+
+
+Sparse solver reordering at fast_hot
+------------------------------------
+
+With the Q coil at 300p every transient at fast_hot slowed down three to four times. The
+conversion bench there took 220 s against 64 s at tt, the P1dB bench 1183 s, and the whole
+mixer's spec checks 1619 s against 654 s before. ngspice's ``rusage all`` gave the same count
+of iterations and time points as with the 400p coil, but 116 s of matrix factor time against
+12.5 s. The sparse solver had met a small pivot and reordered the matrix into one with far more
+fill. ``pivrel=1e-6`` brought the run to 147 s, and ``.option klu`` to 54 s. Every configuration
+now solves with KLU ([spice] options). A sign-off of the same circuit with both solvers gave every
+figure within 0.003 of each other, and the spec checks took 584 s with KLU. The slowdown of the
+first enable cell was also confined to fast_hot, but that circuit was not rerun to see whether
+it had the same cause.

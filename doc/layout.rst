@@ -219,19 +219,19 @@ extraction and the conversion bench with the core extracted, and the planted swa
 (tests/faults/layout_swapped_base.patch), which LVS catches. Sign-off keeps the
 capacitance-only extraction. ``make rc-check`` runs the conversion bench with the core
 extracted with resistance at tt and fast_hot and sets each gain beside the capacitance-only
-one. On this core, with the load and the LO base coils retuned to its wiring, it gave (commit
-a258a5f):
+one. On this core, with the load and the LO base coils tuned to its wiring, it gave (commit
+e23db70):
 
 ==========  ===========  ==========  ==========
 corner      resistance   c only      difference
 ==========  ===========  ==========  ==========
-tt          4.830 dB     5.077 dB    -0.247 dB
-fast_hot    3.259 dB     3.511 dB    -0.252 dB
+tt          4.901 dB     5.175 dB    -0.274 dB
+fast_hot    3.445 dB     3.729 dB    -0.285 dB
 ==========  ===========  ==========  ==========
 
 The conversion bench also prints the tail sinks' lowest drain voltage, read on e_p and e_n
 (sink_vds_min_v), so the sinks themselves keep 7.5 mV less (the drain runs above). On the
-capacitance-only extraction the e nets keep 0.367 V at tt and 0.335 V at the lowest crossing,
-fast transistors with slow passives, hot and 3.0 V (``make crossings``), so the sinks keep about
-0.328 V there. With no mismatch the capacitance-only extraction gives a 2fLO output of
--59.8 dBm at tt (``make leakage-nominal``); it was not run with resistance.
+capacitance-only extraction the e nets keep 0.372 V at tt and 0.286 V at the lowest crossing,
+slow transistors and passives, hot and 3.0 V (``make crossings`` at commit e23db70), so the
+sinks keep about 0.279 V there, under the 0.3 V of the plan (listed in signoff/pending). With no mismatch the capacitance-only extraction gives a 2fLO output of
+-60.9 dBm at tt (``make leakage-nominal`` at commit e23db70); it was not run with resistance.

@@ -39,47 +39,52 @@ its enable is one inverter and three switches, so there is no logic bench or dig
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-`make signoff` (both configurations) at commit 28d7161 in the working tree, which ran the
-core's extracted netlist in every bench. signoff's own table calls them "met on the schematic"
-because the other six cells have no layout. The gain is transducer gain into the PA-driver
-model, at IF -30 dBm and LO 0 dBm, with en high.
+`make signoff` (both configurations) at commit e23db70, which ran the core's extracted netlist
+in every bench. signoff's own table calls them "met on the schematic" because the other six
+cells have no layout. The gain is transducer gain into the PA-driver model, at IF -30 dBm and
+LO 0 dBm, with en high.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion gain, 60 GHz USB | at least 0 dB | 5.09 dB | 5.97 dB | 3.52 dB |
-| supply power | at most 120 mW at tt | 86.4 mW | | |
-| gain change, IF -30 to -20 dBm | at most 1 dB | 0.24 dB | 0.33 dB | 0.20 dB |
-| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.387 V | 1.346 V | 1.397 V |
-| 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -51.6 dBm | | |
-| LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 5.9e-5 mV | 8.1e-5 mV | 3.7e-5 mV |
-| output P1dB (stretch) | at least -14 dBm | -11.4 dBm | -11.4 dBm | -11.8 dBm |
-| gain variation 57 to 64 GHz (model) | at most 3 dB | 1.51 dB | 2.68 dB | 0.80 dB |
-| model against extracted transistors, conversion gain | within 1 dB at tt | 0.11 dB | | |
-| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +3.22 dBm, not met | +2.55 dBm, not met | +3.70 dBm, not met |
-| conversion gain at LO -3 dBm (project row) | at least 0 dB | 2.59 dB | 3.50 dB | 1.13 dB |
-| peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.450 V | |
-| conversion gain, model (project row) | at least 0 dB | 5.20 dB | 6.03 dB | 3.71 dB |
+| conversion gain, 60 GHz USB | at least 0 dB | 5.17 dB | 6.06 dB | 3.73 dB |
+| supply power | at most 120 mW at tt | 86.3 mW | | |
+| gain change, IF -30 to -20 dBm | at most 1 dB | 0.07 dB | 0.02 dB | 0.11 dB |
+| peak Vce of every npn, at 3.6 V | at most 1.5 V | 1.363 V | 1.333 V | 1.376 V |
+| 2fLO output, IF off, worst of 8 samples | at most -35 dBm | -51.8 dBm | | |
+| LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 4.5e-5 mV | 6.1e-5 mV | 2.8e-5 mV |
+| output P1dB (stretch) | at least -14 dBm | -10.1 dBm | -9.9 dBm | -10.3 dBm |
+| gain variation 57 to 64 GHz (model) | at most 3 dB | 0.49 dB | 1.12 dB | 0.88 dB |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.09 dB | | |
+| LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.09 dBm, not met | +1.97 dBm, not met | +2.28 dBm, not met |
+| conversion gain at LO -3 dBm (project row) | at least 0 dB | 3.37 dB | 4.44 dB | 1.86 dB |
+| peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.390 V | |
+| conversion gain at 57 GHz, 85 C (project row) | at least 0 dB at slow_cold | | 3.66 dB | |
+| conversion gain at 64 GHz, 85 C (project row) | at least 0 dB at slow_cold | | 1.54 dB | |
+| conversion gain, model (project row) | at least 0 dB | 5.26 dB | 6.20 dB | 3.89 dB |
 | standby current into vcc, en low (project row) | at most 10 uA | 0.023 uA | 0.018 uA | 0.052 uA |
 | peak Vce of every npn from en falling, 3.6 V (project row) | at most 1.5 V | 1.206 V | 1.217 V | 1.191 V |
-| wake-up to every bias node within 10 mV (project row) | at most 1 us | 0.434 us | 0.502 us | 0.367 us |
-| peak Vce of every npn while waking, 3.6 V (project row) | at most 1.5 V | 1.396 V | 1.259 V | 1.379 V |
-| conversion gain from the woken state (project row) | at least 0 dB | 5.09 dB | 5.96 dB | 3.52 dB |
+| wake-up to every bias node within 10 mV (project row) | at most 1 us | 0.434 us | 0.501 us | 0.367 us |
+| peak Vce of every npn while waking, 3.6 V (project row) | at most 1.5 V | 1.396 V | 1.258 V | 1.380 V |
+| conversion gain from the woken state (project row) | at least 0 dB | 5.17 dB | 6.06 dB | 3.73 dB |
 
-The rows marked as the project's are in signoff/ostmix.toml, not the specification's. The
-2fLO row holds 8 fixed-seed samples in CI. Those 8 draws say little on their own, so the row's
-margin is read from 64 samples (`make leakage-64`, extracted core, commit a258a5f, before the
-enable cell, which was placed last so that every earlier draw keeps its value): the worst of 64
-is -42.40 dBm at LO 0 dBm and -39.01 dBm at LO +3 dBm.
+The rows marked as the project's are in signoff/ostmix.toml, not the specification's. The rows
+at 57 and 64 GHz take slow_cold's process, passives and 3.0 V supply to 85 C, the corner where
+the gain across the band is lowest (see Runs outside CI). The 2fLO row holds 8 fixed-seed
+samples in CI. Those 8 draws say little on their own, so the row's margin is read from 64
+samples (`make leakage-64`, extracted core, commit e23db70): the worst of 64 is -42.25 dBm at LO
+0 dBm and -38.13 dBm at LO +3 dBm.
 
 `signoff run signoff/ostmix_core.toml` judges the drawn core alone. DRC finds no violation, LVS
 matches, and core_conversion_gain (the same conversion bench with the core extracted) is
-5.09 dB, 5.97 dB and 3.52 dB at tt, slow_cold and fast_hot. That configuration ends in SIGNOFF
-PASS. The whole mixer's ends in SIGNOFF OPEN, because one planted fault is a listed miss: the
-I tank coil entered as 30p no longer fails model_agreement, since the model that is now fitted
-at the band edges follows even that circuit to within 0.995 dB. The same patch is caught by the
-model's gain row (see Running). Every spec row of both configurations is met. The stretch row
-lo_power_1db is not met at any corner and gates nothing. signoff/pending lists both, with the
-other open items, and doc/datasheet.rst gives every row at every corner with its source.
+5.17 dB, 6.06 dB and 3.73 dB at tt, slow_cold and fast_hot. That configuration ends in SIGNOFF
+PASS. The whole mixer's ends in SIGNOFF OPEN, because one planted fault entry is a listed miss:
+under the I tank coil entered as 30p the model's gain falls far below 0 dB at tt and slow_cold,
+but at fast_hot the model bench stops, because a run of the faulty mixer in place does not
+settle, so signoff counts the model_gain row as errored rather than failed. The same patch is
+caught by model_agreement (see Running). Every spec row of both configurations is met. The
+stretch row lo_power_1db is not met at any corner and gates nothing. signoff/pending lists
+both, with the other open items, and doc/datasheet.rst gives every row at every corner with its
+source.
 
 ## Power-down
 
@@ -125,16 +130,12 @@ parameter from transistor runs of the same cells in the same run:
 | the whole mixer in place, IF -30 dBm at a tenth of fLO: LO -6, -3 and +3 dBm at fLO 29.5 GHz, and LO 0 dBm at fLO 28.0 and 31.5 GHz (the band edges); both quad drives and the USB of each run | gain, centre and Q of the I and Q sections, the limits l_i and l_q, v_sw, g_sw |
 | operating point of the whole mixer with en low | i_off |
 
-Earlier the band shape came from the output tanks fitted at rest, and the
-model read +1.14 dB high at 57 GHz at tt in a review run. Runs with ammeters at the core's
-outputs and small test tones on the loads showed that the tank keeps its shape within 0.13 dB
-while the quads switch. The error was in the drives: while the quads convert, the Q buffer's
-1.4 mA sink limits the Q drive more at the top of the band (426, 474 and 433 mV at fLO 28.0,
-29.5 and 31.5 GHz at tt, where the sections fitted at rest gave 468, 515 and 580 mV), and the
-angle between the drives opens from 96 to 107 degrees. So the sections and the switching are
-now fitted to the mixer in place at the band edges, and each drive ends in a limiter. The
-sections are fitted so that the product of the two switches matches across the band, and they
-miss the drives themselves by up to 1.5 dB (the Q drive at slow_cold), which the bench prints as
+The band shape comes from the LO drives while the quads convert, not from the output tank, which
+keeps its shape within 0.13 dB while the quads switch (doc/failures.rst, "Model across the
+band"). So the sections and the switching are fitted to the mixer in place at the band edges,
+and each drive ends in a limiter. The sections are fitted so that the product of the two
+switches matches across the band, and they miss the drives themselves by up to 0.53 dB (the I
+drive at slow_cold) and the angle between them by up to 2.3 degrees, which the bench prints as
 drive_i_fit_db, drive_q_fit_db and drive_phase_fit_deg.
 
 It then simulates the model between the bench sources (benches/sources.sp) for the gain at the
@@ -146,30 +147,35 @@ model knows no compression on the output side, and it holds with the 100 ohm PA-
 was fitted with. doc/failures.rst tells how the fit came to be as it is.
 
 `make band-check` sets the model beside the extracted transistors (conversion bench) at five
-points of the band, at tt and fast_hot, LO 0 dBm and IF -30 dBm. 58 and 62 GHz are points that
-no fit uses. It fails on an error over 0.5 dB. It was run at commit 97fa30e, which has the model
-of this README and the circuit before the power-down mode (the enable moves the gain by 0.01 dB
-at tt), and wrote doc/band_check.csv, whose transistor points the datasheet's band plot draws.
-The last column is the transistors' gain at LO -3 dBm at the same point.
+points of the band, at the three corners, LO 0 dBm and IF -30 dBm. 58 and 62 GHz are points
+that no fit uses. It fails on a model error over 0.5 dB, or on a gain under 0 dB at LO -3 dBm.
+It was run at commit e23db70 and wrote doc/band_check.csv, whose transistor points the
+datasheet's band plot draws. The last column is the transistors' gain at LO -3 dBm at the same
+point.
 
 | corner | RF | fLO | transistors | model | error | transistors at LO -3 dBm |
 |---|---|---|---|---|---|---|
-| tt | 57 GHz | 28.0 GHz | 4.74 dB | 4.98 dB | +0.25 dB | 2.40 dB |
-| tt | 58 GHz | 28.5 GHz | 4.99 dB | 5.21 dB | +0.22 dB | 2.58 dB |
-| tt | 60 GHz | 29.5 GHz | 5.08 dB | 5.18 dB | +0.11 dB | 2.60 dB |
-| tt | 62 GHz | 30.5 GHz | 4.67 dB | 4.65 dB | -0.02 dB | 2.12 dB |
-| tt | 64 GHz | 31.5 GHz | 3.72 dB | 3.77 dB | +0.05 dB | 1.23 dB |
-| fast_hot | 57 GHz | 28.0 GHz | 2.57 dB | 2.93 dB | +0.36 dB | 0.42 dB |
-| fast_hot | 58 GHz | 28.5 GHz | 2.98 dB | 3.30 dB | +0.32 dB | 0.75 dB |
-| fast_hot | 60 GHz | 29.5 GHz | 3.51 dB | 3.70 dB | +0.19 dB | 1.14 dB |
-| fast_hot | 62 GHz | 30.5 GHz | 3.58 dB | 3.67 dB | +0.09 dB | 1.15 dB |
-| fast_hot | 64 GHz | 31.5 GHz | 3.20 dB | 3.28 dB | +0.08 dB | 0.75 dB |
+| tt | 57 GHz | 28.0 GHz | 4.87 dB | 4.93 dB | +0.06 dB | 3.05 dB |
+| tt | 58 GHz | 28.5 GHz | 5.08 dB | 5.11 dB | +0.04 dB | 3.25 dB |
+| tt | 60 GHz | 29.5 GHz | 5.17 dB | 5.26 dB | +0.09 dB | 3.37 dB |
+| tt | 62 GHz | 30.5 GHz | 4.86 dB | 5.13 dB | +0.27 dB | 3.12 dB |
+| tt | 64 GHz | 31.5 GHz | 4.23 dB | 4.77 dB | +0.53 dB | 2.50 dB |
+| slow_cold | 57 GHz | 28.0 GHz | 6.41 dB | 6.31 dB | -0.09 dB | 4.61 dB |
+| slow_cold | 58 GHz | 28.5 GHz | 6.42 dB | 6.35 dB | -0.07 dB | 4.65 dB |
+| slow_cold | 60 GHz | 29.5 GHz | 6.06 dB | 6.20 dB | +0.13 dB | 4.44 dB |
+| slow_cold | 62 GHz | 30.5 GHz | 5.35 dB | 5.80 dB | +0.46 dB | 3.84 dB |
+| slow_cold | 64 GHz | 31.5 GHz | 4.56 dB | 5.23 dB | +0.66 dB | 2.87 dB |
+| fast_hot | 57 GHz | 28.0 GHz | 2.94 dB | 3.16 dB | +0.22 dB | 1.15 dB |
+| fast_hot | 58 GHz | 28.5 GHz | 3.29 dB | 3.47 dB | +0.18 dB | 1.46 dB |
+| fast_hot | 60 GHz | 29.5 GHz | 3.73 dB | 3.89 dB | +0.16 dB | 1.86 dB |
+| fast_hot | 62 GHz | 30.5 GHz | 3.81 dB | 4.04 dB | +0.23 dB | 1.93 dB |
+| fast_hot | 64 GHz | 31.5 GHz | 3.57 dB | 3.92 dB | +0.35 dB | 1.68 dB |
 
-The transistors vary 1.36 dB across the band at tt and 1.02 dB at fast_hot. At slow_cold, which
-the check does not run, conversion runs made while the fit was developed (commit 8fa28e0) give
-6.36, 5.97 and 3.76 dB at 57, 60 and 64 GHz, a 2.60 dB spread, and the model's band_flatness of 2.68 dB follows them, so the
-3 dB row has only about 0.3 dB of margin there. The lowest gain at LO -3 dBm in the band is
-0.42 dB, at 57 GHz at fast_hot.
+The transistors vary 0.94 dB across the band at tt, 1.86 dB at slow_cold and 0.87 dB at
+fast_hot, so the specification's 3 dB holds on the transistors too. The model reads high at the
+top of the band, by 0.53 dB at tt and 0.66 dB at slow_cold at 64 GHz, so the check fails there,
+and its band_flatness (0.49 and 1.12 dB) understates the transistors' spread. signoff/pending
+lists it. The lowest gain at LO -3 dBm in the band is 1.15 dB, at 57 GHz at fast_hot.
 
 The block decks are in ostmix/model_blocks.py, the fits in ostmix/model_fit.py (tested on
 synthetic responses of known centre, Q, switching and tone in tests/test_model_fit.py), and the
@@ -227,83 +233,82 @@ The matched nets of the extracted core (`make netcap`, fF, p net against n net):
 | out_p to ilo_n, out_n to ilo_p | 6.97 | 6.29 | +0.69 |
 
 The wide metal that keeps the resistances low costs capacitance: out, m, ilo and qlo carry 85,
-109, 72 and 42 fF against 44, 86, 30 and 18 fF on the first drawn core, and the load and LO base
-coils are tuned for the present values. With no mismatch the extracted core gives a 2fLO output
-of -59.8 dBm at tt with the IF off (`make leakage-nominal`), which is the layout's own
-imbalance. These are figures, not rows.
+109, 72 and 42 fF against 44, 86, 30 and 18 fF on the first drawn core, and the load and the I
+base coil are tuned for the present values. With no mismatch the extracted core gives a 2fLO
+output of -60.9 dBm at tt with the IF off (`make leakage-nominal` at commit e23db70), which is
+the layout's own imbalance. These are figures, not rows.
 
 ## Runs outside CI
 
-These runs were made once at commit a258a5f on the extracted core (capacitance only unless
-stated) and are recorded here, except the band check and the LO range, whose commits are named.
-Both came before the power-down mode and were not repeated after it. The enable changed the gain
-at tt by 0.011 dB (conversion bench before and after, commits 61c4ac1 and 649a015).
+These runs were made at commit e23db70 on the extracted core (capacitance only unless stated)
+and are recorded here, except `make rtot`, whose commit is named.
 
 | run | what it shows |
 |---|---|
-| `make rc-check` | the core extracted with resistance: 4.830 dB against 5.077 dB with capacitance only at tt (-0.247 dB), 3.259 dB against 3.511 dB at fast_hot (-0.252 dB), within the 0.5 dB that the wiring budgets allow |
-| `make leakage-64` | LO 0 dBm: 0 of 64 samples over -35 dBm and none over -38 dBm, worst -42.40 dBm (sample 42), median -52.69 dBm, rms 2fLO amplitude 1.34 mV against the limit's 7.95 mV |
-| `make leakage-64 PLO_DBM=3` | LO +3 dBm: 0 of 64 samples over -35 dBm, worst -39.01 dBm (sample 42), median -49.73 dBm, rms 2fLO amplitude 2.07 mV |
+| `make rc-check` | the core extracted with resistance: 4.901 dB against 5.175 dB with capacitance only at tt (-0.274 dB), 3.445 dB against 3.729 dB at fast_hot (-0.285 dB), within the 0.5 dB that the wiring budgets allow |
+| `make leakage-64` | LO 0 dBm: 0 of 64 samples over -35 dBm and none over -38 dBm, worst -42.25 dBm (sample 42), median -52.42 dBm, rms 2fLO amplitude 1.44 mV against the limit's 7.95 mV |
+| `make leakage-64 PLO_DBM=3` | LO +3 dBm: 0 of 64 samples over -35 dBm, worst -38.13 dBm (sample 42), median -49.06 dBm, rms 2fLO amplitude 2.16 mV |
 | `make lo-swing` | quad drive, gain and Q-quad Vcb from LO -3 to +5 dBm at tt and slow_cold; its +5 dBm figures are in the LO range paragraph below |
-| `make stress-lo` | peak Vce at 3.6 V, the table below; at LO +5 dBm the Q quad passes 1.5 V at tt and fast_hot, so the target fails |
-| `make crossings` | the crossings table below; every row is met |
-| `make settle-16ns` | quad-base drift over 12 to 16 ns at slow_cold, -0.31 mV/ns (I) and -0.95 mV/ns (Q); gain 5.97 dB, the same as at 8 ns. The Q drift is the starved Q follower's emitter, which rises with the drive |
-| `make lo-ac` | load peak at 59.6, 58.0 and 61.2 GHz at tt, slow_cold and fast_hot, 57 and 64 GHz within 0.83 dB of 60 GHz; no zero crossing of Im(Zs + Zin) at any follower input from 1 to 150 GHz at any corner; vcc impedance peaks at 9.5 to 11.3 ohm near 1.1 GHz behind the 1 nH bond wire |
-| `make rtot` | emitter resistance of one IF side 8.10, 7.68 and 8.51 ohm at tt, slow_cold and fast_hot, on the schematic, since the extracted core no longer names the IF devices; the drawn IF emitter path adds 0.177 ohm a side (layout table), and `make rc-check` measures the whole wiring |
+| `make stress-lo` | peak Vce at 3.6 V, the table below; at LO +5 dBm the Q quad passes 1.5 V at fast_hot, so the target fails |
+| `make crossings` | the crossings table below; every row is met, and the sinks' drain at slow_hot_3v0 is under the plan's 0.3 V |
+| `make settle-16ns` | quad-base drift over 12 to 16 ns at slow_cold, -0.31 mV/ns (I) and -0.37 mV/ns (Q) at LO 0 dBm; gain 6.06 dB, the same as at 8 ns |
+| `make lo-ac` | load peak at 59.6, 58.0 and 61.2 GHz at tt, slow_cold and fast_hot, 57 and 64 GHz within 0.83 dB of 60 GHz; no zero crossing of Im(Zs + Zin) at any follower input from 1 to 150 GHz at any corner (wherever Re(Zs + Zin) is at or below zero, \|Im\| stays above 787 ohm at the I inputs and 736 ohm at the Q inputs); small-signal Q drive peaking at 34.8 to 36.9 GHz; vcc impedance peaks at 9.6 to 11.3 ohm near 1.1 GHz behind the 1 nH bond wire |
+| `make rtot` | emitter resistance of one IF side 8.10, 7.68 and 8.51 ohm at tt, slow_cold and fast_hot, on the schematic at commit a258a5f, since the extracted core no longer names the IF devices; the IF side has not changed since. The drawn IF emitter path adds 0.177 ohm a side (layout table), and `make rc-check` measures the whole wiring |
 | `make leakage-nominal`, `make netcap` | the figures under Layout |
-| `make band-check` | the model beside the extracted transistors at five band points, the table under Model (commit 97fa30e); 11 minutes on 3 cores |
-| `make lo-range` | every spectrum row at LO -3, 0 and +3 dBm at the three corners, the table below (commit 97e0888) |
+| `make band-check` | the model beside the extracted transistors at five band points at the three corners, the table under Model; 752 s on 3 cores |
+| `make lo-range` | every spectrum row at LO -3, 0 and +3 dBm at the three corners, the table below; 1015 s on 3 cores |
 
 `make lo-range` runs the conversion, compression, stress (at 3.6 V) and leakage (no mismatch)
 benches at LO -3, 0 and +3 dBm at the three corners, prints the table below and fails on a
-missing figure or a missed limit. It was run at commit 97e0888, before the power-down mode, on
-the whole mixer with the core extracted, and wrote doc/lo_range.csv, whose gains the datasheet's
-LO plot draws beside the model's curves. The whole target took 1239 s of wall time on 3 cores.
-Every figure meets the specification's limit from -3 to +3 dBm at every corner. The narrowest
-margins are the gain at fast_hot and -3 dBm (1.14 dB) and the stress at fast_hot and +3 dBm
-(1.477 V, Q quad). The compression column is the size of the gain change from IF -30 to -20 dBm,
-and at -3 dBm the gain grows slightly with the IF level, since the quads are not yet fully
-switched. The 2fLO column has no mismatch, so it is the layout's own imbalance.
+missing figure or a missed limit. It wrote doc/lo_range.csv, whose gains the datasheet's LO plot
+draws beside the model's curves. Every figure meets the specification's limit from -3 to
++3 dBm at every corner. The narrowest margins are the gain at fast_hot and -3 dBm (1.86 dB) and
+the stress at fast_hot and +3 dBm (1.456 V, Q quad). The compression column is the size of the
+gain change from IF -30 to -20 dBm. The 2fLO column has no mismatch, so it is the layout's own
+imbalance.
 
 | corner | LO | gain | gain change | peak Vce, 3.6 V | 2fLO, no mismatch | I drive | Q drive | lowest Vcb, Q quad |
 |---|---|---|---|---|---|---|---|---|
-| tt | -3 dBm | 2.60 dB | 0.07 dB | 1.314 V | -62.70 dBm | 350 mV | 359 mV | -0.062 V |
-| tt | 0 dBm | 5.08 dB | 0.24 dB | 1.387 V | -59.84 dBm | 490 mV | 478 mV | -0.128 V |
-| tt | +3 dBm | 6.69 dB | 0.27 dB | 1.460 V | -56.36 dBm | 677 mV | 591 mV | -0.178 V |
-| slow_cold | -3 dBm | 3.51 dB | 0.23 dB | 1.300 V | -63.84 dBm | 311 mV | 386 mV | -0.276 V |
-| slow_cold | 0 dBm | 5.97 dB | 0.33 dB | 1.346 V | -61.06 dBm | 436 mV | 488 mV | -0.346 V |
-| slow_cold | +3 dBm | 7.51 dB | 0.31 dB | 1.414 V | -58.23 dBm | 602 mV | 571 mV | -0.385 V |
-| fast_hot | -3 dBm | 1.14 dB | 0.04 dB | 1.325 V | -62.87 dBm | 372 mV | 319 mV | +0.128 V |
-| fast_hot | 0 dBm | 3.51 dB | 0.20 dB | 1.398 V | -61.24 dBm | 521 mV | 431 mV | +0.097 V |
-| fast_hot | +3 dBm | 5.23 dB | 0.22 dB | 1.477 V | -59.94 dBm | 721 mV | 562 mV | +0.051 V |
+| tt | -3 dBm | 3.37 dB | 0.02 dB | 1.302 V | -65.06 dBm | 355 mV | 343 mV | -0.030 V |
+| tt | 0 dBm | 5.17 dB | 0.07 dB | 1.363 V | -60.92 dBm | 494 mV | 465 mV | -0.092 V |
+| tt | +3 dBm | 6.81 dB | 0.23 dB | 1.420 V | -57.82 dBm | 670 mV | 590 mV | -0.144 V |
+| slow_cold | -3 dBm | 4.44 dB | 0.03 dB | 1.300 V | -64.19 dBm | 320 mV | 380 mV | -0.246 V |
+| slow_cold | 0 dBm | 6.06 dB | 0.02 dB | 1.333 V | -59.05 dBm | 444 mV | 517 mV | -0.315 V |
+| slow_cold | +3 dBm | 7.81 dB | 0.33 dB | 1.371 V | -56.04 dBm | 597 mV | 635 mV | -0.355 V |
+| fast_hot | -3 dBm | 1.86 dB | 0.03 dB | 1.311 V | -66.17 dBm | 375 mV | 302 mV | +0.151 V |
+| fast_hot | 0 dBm | 3.73 dB | 0.11 dB | 1.376 V | -63.60 dBm | 522 mV | 404 mV | +0.129 V |
+| fast_hot | +3 dBm | 5.36 dB | 0.20 dB | 1.456 V | -68.20 dBm | 713 mV | 518 mV | +0.094 V |
 
 The drive, Vcb and Vce columns are at the corner's own supply (3.0 V at slow_cold), except the
-peak Vce. At LO +5 dBm (`make lo-swing` at commit a258a5f) the gain is 7.22 dB at tt and 8.01 dB
-at slow_cold, the drives 825 and 652 mV at tt, and the Q quad's lowest Vcb at slow_cold -0.406 V.
+peak Vce. At LO +5 dBm (`make lo-swing`) the gain is 7.39 dB at tt and 8.31 dB at slow_cold,
+the drives 797 and 643 mV at tt, and the Q quad's lowest Vcb at slow_cold -0.356 V.
 
 Peak Vce of each npn level at 3.6 V and IF -20 dBm (`make stress-lo`, stress bench):
 
 | LO, corner | I follower | Q follower | I quad | Q quad | IF pair | ladder diodes |
 |---|---|---|---|---|---|---|
-| +3 dBm, tt | 1.242 V | 1.167 V | 1.327 V | 1.460 V | 1.202 V | 0.851 V |
-| +3 dBm, slow_cold | 1.290 V | 1.186 V | 1.346 V | 1.414 V | 1.218 V | 0.905 V |
-| +3 dBm, fast_hot | 1.202 V | 1.134 V | 1.285 V | 1.477 V | 1.179 V | 0.801 V |
-| +5 dBm, tt | 1.309 V | 1.136 V | 1.299 V | 1.512 V | 1.259 V | 0.851 V |
-| +5 dBm, slow_cold | 1.344 V | 1.137 V | 1.326 V | 1.451 V | 1.280 V | 0.905 V |
-| +5 dBm, fast_hot | 1.280 V | 1.149 V | 1.266 V | 1.536 V | 1.230 V | 0.801 V |
+| +3 dBm, tt | 1.224 V | 1.207 V | 1.335 V | 1.420 V | 1.166 V | 0.851 V |
+| +3 dBm, slow_cold | 1.269 V | 1.292 V | 1.353 V | 1.370 V | 1.194 V | 0.905 V |
+| +3 dBm, fast_hot | 1.184 V | 1.110 V | 1.294 V | 1.456 V | 1.134 V | 0.801 V |
+| +5 dBm, tt | 1.271 V | 1.182 V | 1.319 V | 1.461 V | 1.216 V | 0.851 V |
+| +5 dBm, slow_cold | 1.306 V | 1.259 V | 1.344 V | 1.390 V | 1.250 V | 0.906 V |
+| +5 dBm, fast_hot | 1.236 V | 1.112 V | 1.279 V | 1.513 V | 1.180 V | 0.801 V |
 
 The crossings are corners that the locked ones do not reach, defined in benches/design.toml.
 Each runs the conversion bench (at LO 0 and -3 dBm) and the stability bench, and the
 high-supply one also the stress bench (at LO 0 and +5 dBm). Every row that these benches judge
 is met at every crossing. sink_vds_min_v is read on the e nets, so the sinks themselves keep
-7.5 mV less (the drain runs of the layout table).
+7.5 mV less (the drain runs of the layout table). At slow_hot_3v0 that leaves the sinks about
+0.279 V, under the 0.3 V that the plan sets at every corner and crossing, and signoff/pending
+lists it.
 
 | crossing | gain_db | gain_db at -3 dBm | supply_mw | swing_i_mv | swing_q_mv | vce_min_q_v | vcb_min_q_v | sink_vds_min_v | ring_mv | vce_peak_v | vce_peak_v at +5 dBm |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 5.969 | 3.506 | 75.03 | 436.1 | 488.4 | 0.5993 | -0.3458 | 0.3714 | 8.089e-05 | not run | not run |
-| fast_hot_3v0 | 3.465 | 1.143 | 78.23 | 518.5 | 425.2 | 0.7291 | -0.09256 | 0.3449 | 3.755e-05 | not run | not run |
-| fast_wcs_hot_3v0 | 4.309 | 2.331 | 76.81 | 486.3 | 534.4 | 0.6284 | -0.1942 | 0.3351 | 8.109e-05 | not run | not run |
-| slow_bcs_cold_3v6 | 5.062 | 2.794 | 96.28 | 476.8 | 412.3 | 0.8749 | -0.06083 | 0.408 | 3.73e-05 | 1.372 | 1.487 |
+| slow_cold | 6.064 | 4.443 | 74.92 | 444.1 | 516.8 | 0.6164 | -0.3151 | 0.3724 | 6.066e-05 | not run | not run |
+| fast_hot_3v0 | 3.731 | 1.865 | 78.22 | 518.8 | 400.5 | 0.7446 | -0.06088 | 0.3501 | 2.816e-05 | not run | not run |
+| fast_wcs_hot_3v0 | 4.613 | 3.133 | 76.83 | 490.6 | 483.2 | 0.6732 | -0.1355 | 0.3369 | 6.081e-05 | not run | not run |
+| slow_bcs_cold_3v6 | 5.649 | 3.497 | 96.21 | 480.3 | 420.4 | 0.8872 | -0.04347 | 0.4122 | 2.797e-05 | 1.357 | 1.447 |
+| slow_hot_3v0 | 3.32 | 1.469 | 74.8 | 420.7 | 486 | 0.6831 | -0.1429 | 0.2863 | 6.071e-05 | not run | not run |
 
 ## Cells
 
@@ -353,29 +358,26 @@ first. Four planted faults guard the design:
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/ladder_follower_bias.patch | a slipped decimal in the follower bias resistor | vce_peak |
-| tests/faults/lobuf_tank_value.patch | the I buffer's tank coil entered as 30p instead of 300p, which moves the model's figures | model_gain (model); model_agreement no longer catches it, a listed miss in signoff/pending |
+| tests/faults/lobuf_tank_value.patch | the I buffer's tank coil entered as 30p instead of 300p, which moves the model's figures | model_agreement (model); a second entry on model_gain is a listed miss in signoff/pending |
 | tests/faults/ladder_switched_at_vcc.patch | the ladder switched at its vcc end instead of its ground end | standby_vce |
 | tests/faults/layout_swapped_base.patch | an I-quad device drawn with its base on the wrong LO phase | LVS |
 
-The tank-coil fault drops the gain to -12.27 dB on the transistors and -11.28 dB on the model at
-tt. The model is now fitted to the quad drives of the mixer in place, so it follows even that
-circuit to within 0.995 dB, just inside model_agreement's 1 dB. The model's own gain row
-(model_gain, the specification's 0 dB on the model's figure) catches it at every corner. ostmix
-has no logic, so there is no logic fault.
+The tank-coil fault drops the gain to -12.75 dB on the transistors and -11.35 dB on the model at
+tt, 1.41 dB apart, so model_agreement catches it. The model's own gain row (model_gain, the
+specification's 0 dB on the model's figure) is -11.35 and -11.92 dB at tt and slow_cold under
+the fault, but at fast_hot the model bench stops, because the faulty mixer's run in place at
+60 GHz changes 0.104 dB between its two measured periods against the spectrum's 0.1 dB
+settling bound. signoff counts that entry as errored, not caught, and it stays in as a listed
+miss. ostmix has no logic, so there is no logic fault.
 
 One whole-circuit transient with the core extracted (the conversion deck, 8 ns with a 0.5 ps
-largest step) takes about 63 s of wall time on one thread of the AMD EPYC host used here,
-extraction and post script included (eight such runs at once on 8 cores took 63 s), within the
-plan's budget of 90 s.
+largest step) takes about 54 to 64 s of wall time on one thread of the AMD EPYC host used here,
+extraction and post script included, within the plan's budget of 90 s. Every configuration
+solves with KLU, because the sparse solver's own reordering made each step at fast_hot up to
+ten times as costly to factor (doc/failures.rst).
 
-`make signoff` at commit 28d7161 took 867 s of wall time on 8 cores, both configurations
-at once. The whole mixer's spec checks took 654 s and its planted faults 210 s. The standby and
-wake-up benches add about 10 s and 75 to 200 s a run, and the model bench's two band-edge runs
-about 30 s a corner. An earlier run at commit d012b45 took 1806 s, because the first enable cell
-left every transient at fast_hot 2.3 times slower (doc/failures.rst). The clean-clone CI run
-of commit bca4303 (.ci/run with an empty HOME and ../shared beside it) exited 0 in 980 s of wall
-time against the aim of 1800 s, with the same verdicts: SIGNOFF OPEN on the whole mixer (the
-listed fault miss) and SIGNOFF PASS on the core.
+`make signoff` at commit e23db70 took 743 s of wall time on 8 cores, both configurations
+at once. The whole mixer's spec checks took 568 s and its planted faults 172 s. CICLEAN
 
 ## Tools
 
