@@ -332,7 +332,7 @@ core carry estimated wire loads, and the core's come from its extraction.
 
 | port | direction | condition |
 |---|---|---|
-| vcc, gnd | supply | 3.0 to 3.6 V, 3.3 V nominal, -40 to 85 C |
+| vcc, gnd | supply | 3.0 to 3.6 V, 3.3 V nominal, -40 to 85 C. vcc must rise from 0 V over 1 us or longer. Ramps of 100 ns and 10 ns fail, because they take the IF pair's Vce above 1.5 V while the IF bias tap charges the IF coupling, and holding en low through a 10 ns ramp does not prevent it. |
 | if_p, if_n | input | 1 GHz, -30 dBm nominal, -20 dBm largest, from 100 ohm differential |
 | lo | input | 29.5 GHz, 0 dBm from 50 ohm |
 | rf_p, rf_n | output | 57 to 64 GHz into 100 ohm differential |
