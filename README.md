@@ -377,7 +377,7 @@ solves with KLU, because the sparse solver's own reordering made each step at fa
 ten times as costly to factor (doc/failures.rst).
 
 `make signoff` at commit e23db70 took 743 s of wall time on 8 cores, both configurations
-at once. The whole mixer's spec checks took 568 s and its planted faults 172 s. CICLEAN
+at once. The whole mixer's spec checks took 568 s and its planted faults 172 s.
 
 ## Tools
 
