@@ -598,9 +598,13 @@ def draw_plots(sweeps, directory, points=None, band_points=None):
     save(pyplot, figure, os.path.join(directory, "model_two_tone.png"))
 
 
-def levels_text(levels):
-    words = [f"{level:+g}" if level else "0" for level in levels]
+def listed(words):
+    """'a', 'a and b', 'a, b and c'."""
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def levels_text(levels):
+    return listed([f"{level:+g}" if level else "0" for level in levels])
 
 
 def model_include(sweeps, run, command, points=None, points_run=None, band_points=None):
@@ -655,8 +659,7 @@ def model_include(sweeps, run, command, points=None, points_run=None, band_point
 def band_check_text(band_points):
     if not band_points:
         return ""
-    names = list(band_points)
-    corners = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    corners = listed(list(band_points))
     return (f" The points are the extracted transistors at {corners} from the recorded band check"
             f" (``make band-check``, doc/band_check.csv).")
 
