@@ -408,10 +408,9 @@ from DR22 on. A run that has not been made yet says so.
        standby (Design failures, "IF pair over 1.5 V on entering standby").
      - standby_current and standby_vce rows (standby bench, each corner, and 3.6 V for the
        Vce); the planted fault of the ladder switched at its vcc end
-     - Met on the extracted core in ``make signoff`` at commit 28d7161. Standby current into vcc
+     - Met on the extracted core in ``make signoff`` at commit e23db70. Standby current into vcc
        0.018 to 0.052 uA. Peak Vce from en falling on 1.217 V at 3.6 V (slow_cold, the I quad in
-       the first
-       nanosecond), and at most 0.649 V once settled (I followers, slow_cold). With the ladder
+       the first nanosecond), and at most 0.649 V once settled (I followers, slow_cold). With the ladder
        switched at its vcc end the followers reach 2.19 V at fast_hot (commit 649a015, a
        scratch copy with the fault's patch).
    * - DR31
@@ -432,15 +431,16 @@ from DR22 on. A run that has not been made yet says so.
      - minor
      - The wake-up bench follows the bias with the LO off at a 2 ns step, then runs one 8 ns
        conversion at 0.5 ps from the woken state. It was budgeted at under two minutes of CPU a
-       corner and takes 75 to 200 s in the sign-off run, with the other benches beside it. The IF tap is neither precharged nor buffered, because it
+       corner and takes 55 to 67 s in the sign-off run at commit e23db70, with the other benches
+       beside it. The IF tap is neither precharged nor buffered, because it
        leaves the wake-up at half its limit, and a precharge to its working level would draw a
        divider's current in standby.
      - wake_up, wake_vce and wake_conversion_gain rows (wake-up bench, each corner, and 3.6 V
        for the Vce)
-     - Met on the extracted core in ``make signoff`` at commit 28d7161. Wake-up 0.434, 0.502
+     - Met on the extracted core in ``make signoff`` at commit e23db70. Wake-up 0.434, 0.501
        and 0.367 us at tt, slow_cold and fast_hot, set by the IF tap (0.525 us at slow_cold and
-       3.6 V at commit 649a015). Gain from the woken state 5.09, 5.96 and 3.52 dB. Peak Vce
-       while waking 1.396 V (Q quad, tt, 3.6 V).
+       3.6 V). Gain from the woken state 5.17, 6.06 and 3.73 dB. Peak Vce while waking 1.396 V
+       (Q quad, tt, 3.6 V).
    * - DR33
      - A band fit checked only at the points it was fitted on is circular.
      - minor

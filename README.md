@@ -93,19 +93,22 @@ sinks, the follower sinks and the ladder's mirrored current, and a 1000 um switc
 ladder at its ground end. The taps then rise to vcc with the collectors, and no npn is left
 with a large Vce. Opening the ladder at its vcc end instead would leave the I quad and the
 followers with most of the supply across them, which the planted fault
-tests/faults/ladder_switched_at_vcc.patch shows (2.19 V at fast_hot, 3.6 V). A pull-up lifts
-the IF bias tap with the other taps on the way into standby, because the slow IF tap alone
-took the IF pair to 1.70 V. The 100 uA reference keeps running and returns to gnd through the
+tests/faults/ladder_switched_at_vcc.patch shows (2.19 V at fast_hot, 3.6 V, standby bench on a
+patched copy at commit 649a015, extracted core). A pull-up lifts the IF bias tap with the other
+taps on the way into standby, because the slow IF tap alone took the IF pair to 1.70 V (standby
+bench with the first power-down cell, extracted core, doc/failures.rst). The 100 uA reference keeps running and returns to gnd through the
 iref pin, so the standby current in the table above is the current into the vcc pin alone.
 
 On waking, the IF bias tap sets the time, as it falls from vcc through 1.93 kohm into the 40 pF
-of IF coupling (0.37 to 0.50 us over the corners, half the 1 us limit); the mirror is back in
-about 0.22 us. The wake-up bench follows 13 bias nodes at a 2 ns step with the LO off, then
+of IF coupling (0.37 to 0.50 us over the corners, half the 1 us limit), and the mirror reference
+is within 10 mV after 0.22 us (wake-up bench of `make signoff` at commit e23db70, extracted
+core). The wake-up bench follows 13 bias nodes at a 2 ns step with the LO off, then
 holds the slow nodes at their values at the moment of waking and runs the conversion bench's
-8 ns from there, which gives the last row of the table. The standby bench takes about 10 s a
-run and the wake-up bench 75 to 200 s. doc/datasheet.rst describes both benches. The model's
-standby current (i_off) comes from an operating point with en low, 0.7 nA at tt and 28 nA at
-fast_hot. The standby bench reads 23 and 52 nA there, as an average over 3.6 to 4 us of a transient
+8 ns from there, which gives the last row of the table. In that sign-off, with both
+configurations sharing 8 cores, the standby bench took 4 to 7 s a run and the wake-up bench 55
+to 67 s. doc/datasheet.rst describes both benches. The model's standby current (i_off) comes
+from an operating point with en low, 0.7 nA at tt and 28 nA at fast_hot (model bench, same
+run). The standby bench reads 23 and 52 nA there (extracted core), as an average over 3.6 to 4 us of a transient
 rather than an operating point. Both are far under the 10 uA row.
 
 ## Model
@@ -131,12 +134,13 @@ parameter from transistor runs of the same cells in the same run:
 | operating point of the whole mixer with en low | i_off |
 
 The band shape comes from the LO drives while the quads convert, not from the output tank, which
-keeps its shape within 0.13 dB while the quads switch (doc/failures.rst, "Model across the
-band"). So the sections and the switching are fitted to the mixer in place at the band edges,
+kept its shape within 0.13 dB while the quads switched in a diagnostic run at commit 8fa28e0
+(extracted core, before the Q base coil was moved above the band; doc/failures.rst, "Model
+across the band"). So the sections and the switching are fitted to the mixer in place at the band edges,
 and each drive ends in a limiter. The sections are fitted so that the product of the two
 switches matches across the band, and they miss the drives themselves by up to 0.53 dB (the I
-drive at slow_cold) and the angle between them by up to 2.3 degrees, which the bench prints as
-drive_i_fit_db, drive_q_fit_db and drive_phase_fit_deg.
+drive at slow_cold) and the angle between them by up to 2.3 degrees in `make signoff` at commit
+e23db70, which the bench prints as drive_i_fit_db, drive_q_fit_db and drive_phase_fit_deg.
 
 It then simulates the model between the bench sources (benches/sources.sp) for the gain at the
 operating point, the RF band from 57 to 64 GHz (LO 28.0 to 31.5 GHz) and the LO sweep from
@@ -174,7 +178,8 @@ point.
 The transistors vary 0.94 dB across the band at tt, 1.86 dB at slow_cold and 0.87 dB at
 fast_hot, so the specification's 3 dB holds on the transistors too. The model reads high at the
 top of the band, by 0.53 dB at tt and 0.66 dB at slow_cold at 64 GHz, so the check fails there,
-and its band_flatness (0.49 and 1.12 dB) understates the transistors' spread. signoff/pending
+and its band_flatness (0.49 and 1.12 dB, model, `make signoff` at commit e23db70) understates the
+transistors' spread. signoff/pending
 lists it. The lowest gain at LO -3 dBm in the band is 1.15 dB, at 57 GHz at fast_hot.
 
 The block decks are in ostmix/model_blocks.py, the fits in ostmix/model_fit.py (tested on
@@ -194,7 +199,8 @@ degeneration resistor, whose lower terminal stacks onto the bypass plates, and t
 down the core's edges carry only the tail sinks' DC. The left half is the mirror image of the
 right, and the sinks are interdigitated. doc/layout.rst describes the floorplan and the
 matching. The picture is made by `make layout-png` (layout/render.py). DRC is clean and LVS
-matches in the CI run above. Sign-off extracts capacitance only, 2.57 pF of wiring in all.
+matches in `make signoff` at commit e23db70. Sign-off extracts capacitance only, 2.57 pF of
+wiring in all.
 
 Because that extraction cannot see a wire in series with a signal path, `make layout` prints
 each path's wire resistance from the drawn geometry, at the kit's typical sheet and via
@@ -362,8 +368,8 @@ first. Four planted faults guard the design:
 | tests/faults/ladder_switched_at_vcc.patch | the ladder switched at its vcc end instead of its ground end | standby_vce |
 | tests/faults/layout_swapped_base.patch | an I-quad device drawn with its base on the wrong LO phase | LVS |
 
-The tank-coil fault drops the gain to -12.75 dB on the transistors and -11.35 dB on the model at
-tt, 1.41 dB apart, so model_agreement catches it. The model's own gain row (model_gain, the
+In the planted-fault runs of `make signoff` at commit e23db70, the tank-coil fault drops the
+gain to -12.75 dB on the extracted transistors and -11.35 dB on the model at tt, 1.41 dB apart, so model_agreement catches it. The model's own gain row (model_gain, the
 specification's 0 dB on the model's figure) is -11.35 and -11.92 dB at tt and slow_cold under
 the fault, but at fast_hot the model bench stops, because the faulty mixer's run in place at
 60 GHz changes 0.104 dB between its two measured periods against the spectrum's 0.1 dB
