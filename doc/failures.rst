@@ -575,3 +575,22 @@ now solves with KLU ([spice] options). A sign-off of the same circuit with both 
 figure within 0.003 of each other, and the spec checks took 584 s with KLU. The slowdown of the
 first enable cell was also confined to fast_hot, but that circuit was not rerun to see whether
 it had the same cause.
+
+
+Side effects of the band-edge rows and the Q coil
+-------------------------------------------------
+
+The band-edge rows were first written on the conversion bench. Any ``signoff sim`` of that
+bench at a chosen corner then also ran them at that corner, taken to 85 C and the band edges
+(``make conversion`` went from 2 runs to 4). They now run on conversion_band, the same deck
+under a name of its own.
+
+With the Q coil above the band the model reads high at 64 GHz, by 0.53 dB at tt and 0.66 dB at
+slow_cold (``make band-check`` at commit e23db70), over the check's 0.5 dB. The model bench's
+own band-edge figure shows the same (band_edge_fit_db 0.68 and 0.87 dB). The cause was not
+looked into, and signoff/pending lists it.
+
+The planted tank-coil fault is caught by model_agreement again (1.41 dB at tt), but its second
+entry, on model_gain, errors. Under the fault the model bench stops at fast_hot, because a run
+of the faulty mixer in place changes 0.104 dB between its measured periods against the 0.1 dB
+settling bound, so the row has no value there. The entry stays in as a listed miss.
