@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from ostmix import layout_rules  # noqa: E402
 from ostmix.wires import Network, cuts, read_itf, strip  # noqa: E402
 
 # Matched devices and the IF degeneration, as in circuits/ostmix_core.sp
@@ -412,8 +413,12 @@ box("Metal5", RISER[0], lower_low, RISER[1], upper_high)
 box("Metal5", RISER[0], lower_low, ARRAY_SPAN[1], lower_high)
 box("Metal5", ARRAY_SPAN[0], lower_low, -CROSS, lower_high)
 box("Metal5", CROSS + 0.6, upper_low, ARRAY_SPAN[1], upper_high)
-box("Metal4", -CROSS - 1.0, lower_low, 2.6, upper_high)
-M_CROSS_CUTS = [vias("Via4", -CROSS - 1.0, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high)]
+# The m_n bridge on Metal4 starts 0.24 um right of the Metal4 tap of the m_p column beside it,
+# since both are wider than 0.39 um and run side by side for the track's 3 um (M4.e).
+BRIDGE_LEFT = at(COLUMNS // 2 - 1, EMITTER_BAND)[1] + 0.24
+assert -CROSS - 1.0 < BRIDGE_LEFT < -CROSS - 0.8
+box("Metal4", BRIDGE_LEFT, lower_low, 2.6, upper_high)
+M_CROSS_CUTS = [vias("Via4", BRIDGE_LEFT, lower_low, -CROSS, lower_high), vias("Via4", CROSS + 0.6, upper_low, 2.2, upper_high)]
 BARS["m_p"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 BARS["m_n"] = (ARRAY_SPAN[0], ARRAY_SPAN[1], upper_low, upper_high, 0)
 gap_low = lower_low - GAP_CLEARANCE
@@ -628,10 +633,32 @@ upper_order = half + [("e_n" if net == "e_p" else "e_p") for net in reversed(hal
 lower_order = [("e_n" if net == "e_p" else "e_p") for net in upper_order]
 upper_y0 = cap_bottom - 0.6 - 1.0 - RISER_TOP
 lower_y0 = upper_y0 - RISER_TOP - 3.2
+
+
+# The fingers are 70 um long and the strips below the rows reach only their lower 20 um, so
+# each row also has three ptap columns up its height: at both ends and in the centre gap, at
+# most 12 um from any part of a slice (LU.b: 20 um). Each column stands 1.4 um clear of the
+# slices' active area and 0.4 um above its strip (pSD.b: 0.31 um between the implants), and
+# joins the strip on Metal1.
+TIE_CLEARANCE = 1.4
+TIE_WIDTH = 0.8
+
+
+def tie_columns(y0):
+    left, right = slice_left(0), slice_left(PER_ROW - 1) + SLICE_WIDTH
+    assert slice_left(PER_ROW // 2) - (slice_left(PER_ROW // 2 - 1) + SLICE_WIDTH) >= 2 * TIE_CLEARANCE + TIE_WIDTH
+    column = pcell("ptap1", w=um(TIE_WIDTH), l=um(FINGER_W + 0.5))
+    for x in (left - TIE_CLEARANCE - TIE_WIDTH, -TIE_WIDTH / 2, right + TIE_CLEARANCE):
+        place(column, x, y0 - 0.7)
+        box("Metal1", x + 0.15, y0 - 1.3, x + TIE_WIDTH - 0.15, y0 - 0.5)
+
+
 trunk_top = tail_row(upper_y0, upper_order, ["e_p", "e_n"])
 ground_strip(upper_y0 - 1.9)
+tie_columns(upper_y0)
 tail_row(lower_y0, lower_order, ["e_n", "e_p"])
 ground_strip(lower_y0 - 1.9)
+tie_columns(lower_y0)
 
 # Drain runs from the emitter plates down the edges to the lowest bus
 run_bottom = lower_y0 + FINGER_W + DRAIN_BUSES[0][0]
@@ -1014,10 +1041,15 @@ for side, net in ((-1, "e_p"), (1, "e_n")):
     ohm = sink_run(side)
     print(f"| {net} | {ohm:.3f} | {ohm * TAIL_CURRENT * 1e3:.2f} |")
 
-if over:
+# The tie reach of every part of the sink fingers and the space beside wide lines, which the
+# kit's deck passes here whatever the geometry (ostmix/layout_rules.py)
+missed = layout_rules.misses(top)
+
+if over or missed:
     if os.path.exists(OUTPUT):
         os.remove(OUTPUT)
-    sys.exit("ostmix_core.py: over budget, no GDS written: " + "; ".join(over))
+    sys.exit("ostmix_core.py: " + "; ".join(([f"over budget: {'; '.join(over)}"] if over else []) + missed)
+             + "; no GDS written")
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
