@@ -594,3 +594,16 @@ The planted tank-coil fault is caught by model_agreement again (1.41 dB at tt), 
 entry, on model_gain, errors. Under the fault the model bench stops at fast_hot, because a run
 of the faulty mixer in place changes 0.104 dB between its measured periods against the 0.1 dB
 settling bound, so the row has no value there. The entry stays in as a listed miss.
+
+
+Sink fingers beyond the tie reach, and the m_n bridge beside a wide tap
+-----------------------------------------------------------------------
+
+The core of commit 8fc2f8f broke two of the kit's rules that the kit's deck passes there (see
+Checks in doc/layout.rst). The 70 um sink fingers had a ptap strip only below each row, so the
+upper part of each of the 20 slices lay more than 20 um from a tie (LU.b). The m_n bridge on
+Metal4 started 0.225 um from the Metal4 tap of the m_p column beside it, both wider than
+0.39 um, over the track's 3 um (M4.e asks 0.24 um). Each tail row now has three ptap columns up
+its height and the bridge starts 0.24 um from the tap. ``make layout`` checks both rules over
+every part of the core and writes no GDS on a miss; on a copy of the script with the old bridge
+edge and no columns it names the same 20 parts and the same pair.

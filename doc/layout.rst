@@ -40,8 +40,9 @@ The m nets still need joining across the columns, because at any LO phase only o
 Q pair conducts. Their Metal5 bars share two tracks and change places in the middle, m_p on
 the upper track on the left and m_n on the right, which keeps the two halves mirror images.
 m_p crosses on Metal5 and m_n under it on Metal4, whose bridge lands on the lower track through
-a 1 um wide array of Via4 cuts and on the upper track both through its own cuts and through
-the tap of the middle m_n column, which it runs into.
+two columns of Via4 cuts and on the upper track both through its own cuts and through
+the tap of the middle m_n column, which it runs into. On the other side it starts 0.24 um from
+the Metal4 tap of the m_p column beside it (M4.e).
 
 The output and base bars of both quads are TopMetal1 laid over the rows: ilo_p, out_p, out_n
 and ilo_n from the top of the I quad, qlo_p and qlo_n over the Q quad's two rows. Each bar
@@ -79,7 +80,11 @@ adds nothing to their drop. The bias reaches the tail gates on a Metal3 trunk do
 from the mirror tree at the bottom.
 
 Substrate ties are ptap strips across the core above the I quad, in each gap between the
-arrays, under the IF pair and under each tail row, joined by Metal1 rails at both edges.
+arrays, under the IF pair and under each tail row, joined by Metal1 rails at both edges. A
+strip under a tail row reaches only the lower 20 um of its 70 um fingers (LU.b), so each row
+also has three ptap columns up its height, at both ends and in the centre gap, each 1.4 um
+clear of the slices and joined to its strip on Metal1. No part of a slice is then more than
+12 um from a tie.
 
 Matching and symmetry
 ---------------------
@@ -116,16 +121,17 @@ cost is that the two sides match only as well as the two halves of the die. Thre
 bypass capacitors face the other way in the schematic, which lets the plate columns mirror
 each other without changing the circuit. There are no dummy devices.
 
-The extracted capacitances show how far the pairs agree (fF, ``make netcap`` on the
-capacitance-only extraction). The extraction holds 2.57 pF of wiring capacitance in all.
+The extracted capacitances show how far the pairs agree (fF, ``make netcap`` at commit 3d4b862
+on the capacitance-only extraction). The extraction holds 2.58 pF of wiring capacitance in all
+(ostmix_core.wiring_fF of ``make signoff`` at the same commit).
 
 ==============  ========  ========  ==========
 nets            p         n         difference
 ==============  ========  ========  ==========
 out_p, out_n    85.01     85.04     -0.03
-m_p, m_n        109.21    109.80    -0.59
+m_p, m_n        109.16    109.75    -0.59
 c_p, c_n        87.37     87.38     -0.01
-e_p, e_n        567.24    573.34    -6.09
+e_p, e_n        567.44    573.54    -6.09
 d_p, d_n        321.90    319.24    +2.66
 ilo_p, ilo_n    71.31     72.68     -1.37
 qlo_p, qlo_n    41.92     42.46     -0.54
@@ -216,11 +222,23 @@ Checks
 
 ``make layout`` then ``signoff run signoff/ostmix_core.toml`` runs the kit's DRC, LVS, the
 extraction and the conversion bench with the core extracted, and the planted swapped base
-(tests/faults/layout_swapped_base.patch), which LVS catches. Sign-off keeps the
-capacitance-only extraction. ``make rc-check`` runs the conversion bench with the core
-extracted with resistance at tt and fast_hot and sets each gain beside the capacitance-only
-one. On this core, with the load and the LO base coils tuned to its wiring, it gave (commit
-e23db70):
+(tests/faults/layout_swapped_base.patch), which LVS catches.
+
+The kit's deck applies LU.b to whole active shapes, so it passes a finger with one end beside a
+tie however long the finger is, and its M1.e and Mn.e report no pair of wide lines closer than
+their space (0.21 um on Metal1 and 0.225 um on Metal2 and Metal4 over a 3 um run, each drawn
+alone and run through the deck's run_drc.py with its full rule set). ``make layout`` therefore
+checks those three rules as their text states them (ostmix/layout_rules.py, with unit tests on
+small drawn cases): every part of N+ active outside NWell within 20 um of a substrate tie, and
+the space beside lines wider than 0.3 um on Metal1 and 0.39 um on Metal2 to Metal5. It writes
+no GDS if it finds a miss. The kit's deck with its full rule set, density rules left out (the
+core is not a finished tile), was also run outside make on the core of commit 3d4b862 and
+found no violation.
+
+Sign-off keeps the capacitance-only extraction. ``make rc-check`` runs the conversion bench
+with the core extracted with resistance at tt and fast_hot and sets each gain beside the
+capacitance-only one. On the core of commit e23db70, which had neither the tie columns nor the
+moved bridge edge, with the load and the LO base coils tuned to its wiring, it gave:
 
 ==========  ===========  ==========  ==========
 corner      resistance   c only      difference

@@ -39,7 +39,7 @@ its enable is one inverter and three switches, so there is no logic bench or dig
 Every transistor row is judged with the core drawn and extracted (capacitance only) in place of
 its schematic, and the rest of the mixer as schematic with estimated wire loads. The model rows
 come from the Verilog-A model fitted in the same run (see Model below). The figures come from
-`make signoff` (both configurations) at commit e23db70, which ran the core's extracted netlist
+`make signoff` (both configurations) at commit 3d4b862, which ran the core's extracted netlist
 in every bench. signoff's own table calls them "met on the schematic" because the other six
 cells have no layout. The gain is transducer gain into the PA-driver model, at IF -30 dBm and
 LO 0 dBm, with en high.
@@ -54,7 +54,7 @@ LO 0 dBm, with en high.
 | LO-path ringing 5 ns after a 50 mV step | at most 1 mV | 4.5e-5 mV | 6.1e-5 mV | 2.8e-5 mV |
 | output P1dB (stretch) | at least -14 dBm | -10.1 dBm | -9.9 dBm | -10.3 dBm |
 | gain variation 57 to 64 GHz (model) | at most 3 dB | 0.49 dB | 1.12 dB | 0.88 dB |
-| model against extracted transistors, conversion gain | within 1 dB at tt | 0.09 dB | | |
+| model against extracted transistors, conversion gain | within 1 dB at tt | 0.08 dB | | |
 | LO power for gain within 1 dB of peak (model, stretch) | at most -3 dBm | +2.09 dBm, not met | +1.97 dBm, not met | +2.28 dBm, not met |
 | conversion gain at LO -3 dBm (project row) | at least 0 dB | 3.37 dB | 4.44 dB | 1.86 dB |
 | peak Vce of every npn at LO +5 dBm, 3.6 V (project row) | at most 1.5 V at slow_cold | | 1.390 V | |
@@ -63,7 +63,7 @@ LO 0 dBm, with en high.
 | conversion gain, model (project row) | at least 0 dB | 5.26 dB | 6.20 dB | 3.89 dB |
 | standby current into vcc, en low (project row) | at most 10 uA | 0.023 uA | 0.018 uA | 0.052 uA |
 | peak Vce of every npn from en falling, 3.6 V (project row) | at most 1.5 V | 1.206 V | 1.217 V | 1.191 V |
-| wake-up to every bias node within 10 mV (project row) | at most 1 us | 0.434 us | 0.501 us | 0.367 us |
+| wake-up to every bias node within 10 mV (project row) | at most 1 us | 0.434 us | 0.502 us | 0.367 us |
 | peak Vce of every npn while waking, 3.6 V (project row) | at most 1.5 V | 1.396 V | 1.258 V | 1.380 V |
 | conversion gain from the woken state (project row) | at least 0 dB | 5.17 dB | 6.06 dB | 3.73 dB |
 
@@ -199,8 +199,10 @@ degeneration resistor, whose lower terminal stacks onto the bypass plates, and t
 down the core's edges carry only the tail sinks' DC. The left half is the mirror image of the
 right, and the sinks are interdigitated. doc/layout.rst describes the floorplan and the
 matching. The picture is made by `make layout-png` (layout/render.py). DRC is clean and LVS
-matches in `make signoff` at commit e23db70. Sign-off extracts capacitance only, 2.57 pF of
-wiring in all.
+matches in `make signoff` at commit 3d4b862. `make layout` also checks the substrate-tie reach
+(LU.b) and the space beside wide lines (M1.e and Mn.e) over every part of the core, which the
+kit's deck does not do in full (doc/layout.rst, Checks), and finds no miss. Sign-off extracts
+capacitance only, 2.58 pF of wiring in all.
 
 Because that extraction cannot see a wire in series with a signal path, `make layout` prints
 each path's wire resistance from the drawn geometry, at the kit's typical sheet and via
