@@ -84,7 +84,7 @@ arrays, under the IF pair and under each tail row, joined by Metal1 rails at bot
 strip under a tail row reaches only the lower 20 um of its 70 um fingers (LU.b), so each row
 also has three ptap columns up its height, at both ends and in the centre gap, each 1.4 um
 clear of the slices and joined to its strip on Metal1. No part of a slice is then more than
-12 um from a tie.
+12.3 um from a tie.
 
 Matching and symmetry
 ---------------------

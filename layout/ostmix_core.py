@@ -637,7 +637,7 @@ lower_y0 = upper_y0 - RISER_TOP - 3.2
 
 # The fingers are 70 um long and the strips below the rows reach only their lower 20 um, so
 # each row also has three ptap columns up its height: at both ends and in the centre gap, at
-# most 12 um from any part of a slice (LU.b: 20 um). Each column stands 1.4 um clear of the
+# most 12.3 um from any part of a slice (LU.b: 20 um). Each column stands 1.4 um clear of the
 # slices' active area and 0.4 um above its strip (pSD.b: 0.31 um between the implants), and
 # joins the strip on Metal1.
 TIE_CLEARANCE = 1.4
@@ -1042,7 +1042,7 @@ for side, net in ((-1, "e_p"), (1, "e_n")):
     print(f"| {net} | {ohm:.3f} | {ohm * TAIL_CURRENT * 1e3:.2f} |")
 
 # The tie reach of every part of the sink fingers and the space beside wide lines, which the
-# kit's deck passes here whatever the geometry (ostmix/layout_rules.py)
+# kit's deck does not judge over every part (ostmix/layout_rules.py)
 missed = layout_rules.misses(top)
 
 if over or missed:
